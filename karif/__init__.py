@@ -1,0 +1,1 @@
+"""Measurements for the Karif receive front end benches."""

@@ -1,0 +1,2 @@
+class MeasurementError(Exception):
+    """A figure that can't be made from the data given."""

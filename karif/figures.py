@@ -1,0 +1,154 @@
+"""Figures of each bench, from the tables its deck wrote."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from karif import loop, noise, notch, psrr, quadrature, sparam, startup, supply, tone
+from karif.errors import MeasurementError
+from karif.report import emit
+from karif.settle import check_common_mode
+from karif.wavefile import read_table
+
+LO_HZ = 2.44e9
+RF_HZ = 2.441e9
+BASEBAND_HZ = RF_HZ - LO_HZ
+WINDOW = (0.5e-6, 1.5e-6)
+BAND = (2.40e9, 2.48e9)
+NOTCH_WINDOW_KHZ = (2.0, 11.0)
+STATES = ("state1", "state2")
+
+
+def db(ratio):
+    return 20 * math.log10(abs(ratio))
+
+
+def single(table, name):
+    """The one value of a column that should hold a single analysis point."""
+    values = table[name]
+    if values.size != 1:
+        raise MeasurementError(f"{table.path}: {name} holds {values.size} points, one expected")
+    return complex(values[0]) if np.iscomplexobj(values) else float(values[0])
+
+
+def rx_tran(table):
+    time = table["time"]
+    start, stop = WINDOW
+    pairs = {channel: (table[f"gate_{channel}_p"], table[f"gate_{channel}_n"]) for channel in ("i", "q")}
+    check_common_mode(time, pairs, table["vcm"], start, stop)
+
+    pin = tone.phasor(time, table["v(rf_in)"], RF_HZ, start, stop)
+    if abs(pin) == 0:
+        raise MeasurementError("no RF tone at the pin")
+    phasor_i = tone.phasor(time, table["bb_i"], BASEBAND_HZ, start, stop)
+    phasor_q = tone.phasor(time, table["bb_q"], BASEBAND_HZ, start, stop)
+    gain_i, gain_q = db(phasor_i / pin), db(phasor_q / pin)
+    return {
+        "gain_db": min(gain_i, gain_q),
+        "gain_i_db": gain_i,
+        "gain_q_db": gain_q,
+        "irr_db": quadrature.image_rejection_db(phasor_i, phasor_q),
+        "power_mw": supply.power_mw(time, [(table["v(vdd)"], table["idd"]), (table["v(vddd)"], table["iddd"])], start, stop),
+    }
+
+
+def rx_s11(tables):
+    worst = []
+    for table in tables:
+        s11 = sparam.reflection(table["v(rf_in)"], table["v(rf_src)"])
+        worst.append(sparam.worst_db(table["frequency"], s11, *BAND))
+    return {"s11_db": max(worst)}
+
+
+def rx_isolation(receive, test):
+    gain_receive = single(receive, "lna_out") / single(receive, "pin")
+    gain_test = single(test, "lna_out") / single(test, "pin")
+    return {"isolation_db": db(gain_receive) - db(gain_test), "receive_gain_db": db(gain_receive)}
+
+
+def rx_nf(front_noise, front_gain, frozen):
+    """front_noise, front_gain: tables at RF; frozen: (noise table, gain table) for each LO state."""
+    density = abs(single(front_noise, "onoise_spectrum")) ** 2
+    gain = abs(single(front_gain, "gm_in") / single(front_gain, "emf"))
+    states = []
+    for noise_table, gain_table in frozen:
+        output = abs(single(noise_table, "onoise_spectrum")) ** 2
+        states.append((output, abs(single(gain_table, "bb") / single(gain_table, "gm_in"))))
+    input_density = noise.frozen_input_density(states)
+    return {
+        "nf_db": noise.noise_figure_db(density, gain, input_density),
+        "nf_front_db": noise.noise_figure_db(density, gain, 0.0),
+        "mixer_input_nv": math.sqrt(input_density) * 1e9,
+    }
+
+
+def rx_psrr(states):
+    """states: for each LO state, (rf table at 2.441 GHz, baseband table at 1 MHz, supply table at 1 MHz)."""
+    figures = []
+    for rf, baseband, ripple in states:
+        for channel in ("i", "q"):
+            rf_gain = single(rf, f"gm_{channel}") / single(rf, "pin")
+            frozen_gain = single(baseband, f"bb_{channel}") / single(baseband, f"gm_{channel}")
+            figures.append(psrr.psrr_db(rf_gain, frozen_gain, single(ripple, f"bb_{channel}")))
+    if not figures:
+        raise MeasurementError("no LO state given")
+    return {"psrr_db": min(figures)}
+
+
+def notch_corner(tables):
+    corners = []
+    for table in tables:
+        response = table["hre"] + 1j * table["him"]
+        corners.append(notch.corner_hz(table["frequency"], response) / 1e3)
+    return {"corner_khz": notch.worst_in_window(corners, *NOTCH_WINDOW_KHZ)}
+
+
+def lo_startup(table, lo_hz=2.48e9):
+    seconds = startup.startup_time(table["time"], table["v(vdd)"], table["v(out)"], 1 / lo_hz)
+    return {"startup_ns": seconds * 1e9}
+
+
+def loop_margin(table):
+    margin, crossover = loop.phase_margin(table["frequency"], table["loop_gain"])
+    return {"phase_margin_deg": margin, "crossover_mhz": crossover / 1e6}
+
+
+def run_folder():
+    import os
+
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def check_operating_point(log):
+    """Refuse a run whose operating point fell back to ngspice's transient op.
+
+    That fallback stops once the circuit looks steady, which leaves slow nodes
+    (large coupling caps, the notch) part-way, and every figure after it is wrong.
+    """
+    log = Path(log)
+    if not log.is_file():
+        raise MeasurementError(f"{log}: no simulator log")
+    if "Transient op started" in log.read_text(errors="replace"):
+        raise MeasurementError(f"{log}: the operating point failed and fell back to a transient op")
+
+
+def tables(*names):
+    folder = run_folder()
+    check_operating_point(folder / "run.log")
+    return [read_table(folder / name) for name in names]
+
+
+def main(figure_function, *names):
+    """Read the named tables from the run folder, print their figures, and exit non-zero on any failure."""
+    import sys
+
+    try:
+        for name, value in figure_function(*tables(*names)).items():
+            emit(name, value)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

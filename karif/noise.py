@@ -1,0 +1,56 @@
+"""Double-sideband noise figure of the receiver, from .noise runs with the quad frozen.
+
+A switching mixer passes white noise at its frozen gain, but a signal in each
+sideband at 2/pi of it. With the signal in both sidebands, as a direct-conversion
+receiver sees it, the mixer and baseband noise referred to the Gm input is
+therefore pi^2/8 times its frozen input noise. Each stage's noise is referred to
+the antenna pin through the gain ahead of it, which is Friis's formula.
+"""
+
+import math
+
+from karif.errors import MeasurementError
+
+BOLTZMANN = 1.380649e-23
+REFERENCE_KELVIN = 290.0
+SWITCHING_FACTOR = math.pi**2 / 8
+
+
+def frozen_input_density(states):
+    """Mean over the LO states of the frozen output noise referred to the Gm input, in V^2/Hz.
+
+    states: (output density in V^2/Hz, |V(baseband) / V(Gm input)|) for each state.
+    """
+    if not states:
+        raise MeasurementError("no frozen LO state given")
+    referred = []
+    for density, gain in states:
+        if not density >= 0:
+            raise MeasurementError(f"frozen output density is {density}")
+        if not gain > 0:
+            raise MeasurementError(f"frozen gain is {gain}")
+        referred.append(density / gain**2)
+    return sum(referred) / len(referred)
+
+
+def noise_factor(front_density, front_gain, mixer_density, source_ohms=50.0):
+    """Noise factor of the whole receiver.
+
+    front_density: V^2/Hz at the Gm input at RF from every device up to it, the
+    source resistor excluded (a noiseless resistor in the bench).
+    front_gain: |V(Gm input) / V(source EMF)| at RF.
+    mixer_density: frozen noise of the mixer and baseband referred to the Gm input,
+    V^2/Hz, from frozen_input_density.
+    """
+    for name, value in (("front_density", front_density), ("mixer_density", mixer_density)):
+        if not value >= 0:
+            raise MeasurementError(f"{name} is {value}")
+    for name, value in (("front_gain", front_gain), ("source_ohms", source_ohms)):
+        if not value > 0:
+            raise MeasurementError(f"{name} is {value}")
+    source = 4 * BOLTZMANN * REFERENCE_KELVIN * source_ohms * front_gain**2
+    return 1 + (front_density + SWITCHING_FACTOR * mixer_density) / source
+
+
+def noise_figure_db(*args, **kwargs):
+    return 10 * math.log10(noise_factor(*args, **kwargs))

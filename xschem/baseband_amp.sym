@@ -1,0 +1,36 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -50 80 -50 {}
+L 4 80 -50 80 50 {}
+L 4 80 50 -80 50 {}
+L 4 -80 50 -80 -50 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=INP dir=in}
+L 4 -100 -30 -80 -30 {}
+T {INP} -75 -36 0 0 0.2 0.2 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=INN dir=in}
+L 4 -100 -10 -80 -10 {}
+T {INN} -75 -16 0 0 0.2 0.2 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=IB dir=in}
+L 4 -100 10 -80 10 {}
+T {IB} -75 4 0 0 0.2 0.2 {}
+B 5 97.5 -32.5 102.5 -27.5 {name=BBP dir=out}
+L 4 80 -30 100 -30 {}
+T {BBP} 75 -36 0 1 0.2 0.2 {}
+B 5 97.5 -12.5 102.5 -7.5 {name=BBN dir=out}
+L 4 80 -10 100 -10 {}
+T {BBN} 75 -16 0 1 0.2 0.2 {}
+B 5 97.5 7.5 102.5 12.5 {name=VDD dir=inout}
+L 4 80 10 100 10 {}
+T {VDD} 75 4 0 1 0.2 0.2 {}
+B 5 97.5 27.5 102.5 32.5 {name=VSS dir=inout}
+L 4 80 30 100 30 {}
+T {VSS} 75 24 0 1 0.2 0.2 {}
+T {@symname} -30 -80 0 0 0.25 0.25 {}
+T {@name} -30 55 0 0 0.2 0.2 {}

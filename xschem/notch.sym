@@ -1,0 +1,54 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -80 80 -80 {}
+L 4 80 -80 80 80 {}
+L 4 80 80 -80 80 {}
+L 4 -80 80 -80 -80 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=INP dir=in}
+L 4 -100 -60 -80 -60 {}
+T {INP} -75 -66 0 0 0.2 0.2 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=INN dir=in}
+L 4 -100 -40 -80 -40 {}
+T {INN} -75 -46 0 0 0.2 0.2 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=TBP dir=in}
+L 4 -100 -20 -80 -20 {}
+T {TBP} -75 -26 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=TBN dir=in}
+L 4 -100 0 -80 0 {}
+T {TBN} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=EN_RX dir=in}
+L 4 -100 20 -80 20 {}
+T {EN_RX} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=EN_TEST dir=in}
+L 4 -100 40 -80 40 {}
+T {EN_TEST} -75 34 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=SETTLE dir=in}
+L 4 -100 60 -80 60 {}
+T {SETTLE} -75 54 0 0 0.2 0.2 {}
+B 5 97.5 -62.5 102.5 -57.5 {name=NG dir=inout}
+L 4 80 -60 100 -60 {}
+T {NG} 75 -66 0 1 0.2 0.2 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=VCM dir=inout}
+L 4 80 -40 100 -40 {}
+T {VCM} 75 -46 0 1 0.2 0.2 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=OUTP dir=out}
+L 4 80 -20 100 -20 {}
+T {OUTP} 75 -26 0 1 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=OUTN dir=out}
+L 4 80 0 100 0 {}
+T {OUTN} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=VDD dir=inout}
+L 4 80 20 100 20 {}
+T {VDD} 75 14 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=VSS dir=inout}
+L 4 80 40 100 40 {}
+T {VSS} 75 34 0 1 0.2 0.2 {}
+T {@symname} -30 -110 0 0 0.25 0.25 {}
+T {@name} -30 85 0 0 0.2 0.2 {}

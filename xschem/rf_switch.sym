@@ -1,0 +1,25 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -40 60 -40 {}
+L 4 60 -40 60 40 {}
+L 4 60 40 -60 40 {}
+L 4 -60 40 -60 -40 {}
+B 5 -62.5 -22.5 -57.5 -17.5 {name=RF_IN dir=in}
+B 5 57.5 -22.5 62.5 -17.5 {name=RFSW dir=out}
+B 5 -62.5 -2.5 -57.5 2.5 {name=EN_RX dir=in}
+B 5 -62.5 17.5 -57.5 22.5 {name=EN_TEST dir=in}
+B 5 -2.5 37.5 2.5 42.5 {name=VSS dir=inout}
+T {RF_IN} -55 -26 0 0 0.15 0.15 {}
+T {RFSW} 28 -26 0 0 0.15 0.15 {}
+T {EN_RX} -55 -6 0 0 0.15 0.15 {}
+T {EN_TEST} -55 14 0 0 0.15 0.15 {}
+T {VSS} -8 25 0 0 0.15 0.15 {}
+T {@symname} -30 -60 0 0 0.2 0.2 {}
+T {@name} -30 45 0 0 0.2 0.2 {}
