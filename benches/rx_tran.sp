@@ -1,6 +1,9 @@
 Karif rx_tran: whole front end, -40 dBm tone 1 MHz above a 2.44 GHz LO
 
 .include ../spice/karif_rx.spice
+* A looser reltol than the other benches runs three times faster. At typ it reads the gain
+* 0.13 dB below a run at 1e-4 and the image rejection within 1.2 dB.
+.options reltol=1e-3
 
 * supplies
 vvdd vdd 0 {vdd}
