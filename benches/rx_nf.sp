@@ -58,8 +58,9 @@ set wr_singlescale
 set wr_vecnames
 
 * RF stage: antenna pin to the Gm input of channel I, 1 MHz above the LO
-noise v(xdut.xch_i.xmixer.gp, xdut.xch_i.xmixer.gn) vrf lin 1 2.441e9 2.441e9
+noise v(xdut.xch_i.xmixer.gp, xdut.xch_i.xmixer.gn) vrf lin 1 2.441e9 2.441e9 1
 wrdata rx_nf_front_noise.txt onoise_spectrum
+print all > rx_nf_front_parts.txt
 ac lin 1 2.441e9 2.441e9
 let gm_in = v(xdut.xch_i.xmixer.gp) - v(xdut.xch_i.xmixer.gn)
 let emf = v(rf_src)

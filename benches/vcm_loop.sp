@@ -17,17 +17,17 @@ xmixer_reference_q ib_chq ib_chq 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
 
 * what each channel puts on VCM
 .subckt notch_load vcm ng gate_p gate_n vdd
-xreplica1 ng ng vcm vcm sg13_lv_pmos w=0.6u l=31u ng=1
-xreplica2 ng ng vcm vcm sg13_lv_pmos w=0.6u l=31u ng=1
-xreplica3 ng ng vcm vcm sg13_lv_pmos w=0.6u l=31u ng=1
-xreplica4 ng ng vcm vcm sg13_lv_pmos w=0.6u l=31u ng=1
-xreplica5 ng ng vcm vcm sg13_lv_pmos w=0.6u l=31u ng=1
-xreplica6 ng ng vcm vcm sg13_lv_pmos w=0.6u l=31u ng=1
-xtriode_p gate_p ng vcm vcm sg13_lv_pmos w=0.6u l=31u ng=1
-xtriode_n gate_n ng vcm vcm sg13_lv_pmos w=0.6u l=31u ng=1
+xreplica1 ng ng vcm vcm sg13_lv_pmos w=0.4u l=21.3u ng=1
+xreplica2 ng ng vcm vcm sg13_lv_pmos w=0.4u l=21.3u ng=1
+xreplica3 ng ng vcm vcm sg13_lv_pmos w=0.4u l=21.3u ng=1
+xreplica4 ng ng vcm vcm sg13_lv_pmos w=0.4u l=21.3u ng=1
+xreplica5 ng ng vcm vcm sg13_lv_pmos w=0.4u l=21.3u ng=1
+xreplica6 ng ng vcm vcm sg13_lv_pmos w=0.4u l=21.3u ng=1
+xtriode_p gate_p ng vcm vcm sg13_lv_pmos w=0.4u l=21.3u ng=1
+xtriode_n gate_n ng vcm vcm sg13_lv_pmos w=0.4u l=21.3u ng=1
 * settle switches open
-xsettle_p gate_p vdd vcm vcm sg13_lv_pmos w=1u l=0.13u ng=1
-xsettle_n gate_n vdd vcm vcm sg13_lv_pmos w=1u l=0.13u ng=1
+xsettle_p gate_p vdd vcm vcm sg13_lv_pmos w=4u l=0.13u ng=1
+xsettle_n gate_n vdd vcm vcm sg13_lv_pmos w=4u l=0.13u ng=1
 * coupling caps to the mixer output
 ccouple_p gate_p 0 15p
 ccouple_n gate_n 0 15p
@@ -51,13 +51,13 @@ vgate_a gate_a_copy gate_a_sense 0
 vseries gate_a gate_a_sense dc 0 ac 0
 efollow_drain_a drain_a_copy 0 vcm 0 1
 vdrain_a drain_a_copy drain_a 0
-xpass_a drain_a gate_a vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xpass_a drain_a gate_a vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
 
 efollow_gate_b gate_b_copy 0 xdut.fb 0 1
 vgate_b gate_b_copy gate_b 0
 efollow_drain_b drain_b_copy 0 vcm 0 1
 vdrain_b drain_b_copy drain_b 0
-xpass_b drain_b gate_b vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xpass_b drain_b gate_b vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
 
 fgate_a xdut.fb 0 vgate_a 1
 fgate_b 0 xdut.fb vgate_b 1

@@ -67,10 +67,12 @@ def rx_isolation(receive, test):
     return {"isolation_db": db(gain_receive) - db(gain_test), "receive_gain_db": db(gain_receive)}
 
 
-def rx_nf(front_noise, front_gain, frozen):
-    """front_noise, front_gain: tables at RF; frozen: (noise table, gain table) for each LO state."""
+def rx_nf(front_noise, front_gain, frozen, front_parts):
+    """front_noise, front_gain: tables at RF; frozen: (noise table, gain table) for each LO state;
+    front_parts: the lines of the RF run's 'print all', for the input switch's own share."""
     density = abs(single(front_noise, "onoise_spectrum")) ** 2
     gain = abs(single(front_gain, "gm_in") / single(front_gain, "emf"))
+    switch = noise.share(noise.device_densities(front_parts, "xdut.xswitch"), gain)
     states = []
     for noise_table, gain_table in frozen:
         output = abs(single(noise_table, "onoise_spectrum")) ** 2
@@ -79,6 +81,7 @@ def rx_nf(front_noise, front_gain, frozen):
     return {
         "nf_db": noise.noise_figure_db(density, gain, input_density),
         "nf_front_db": noise.noise_figure_db(density, gain, 0.0),
+        "switch_noise_factor": switch,
         "mixer_input_nv": math.sqrt(input_density) * 1e9,
     }
 
@@ -134,6 +137,13 @@ def check_operating_point(log):
         raise MeasurementError(f"{log}: no simulator log")
     if "Transient op started" in log.read_text(errors="replace"):
         raise MeasurementError(f"{log}: the operating point failed and fell back to a transient op")
+
+
+def text_lines(name):
+    path = run_folder() / name
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    return path.read_text().splitlines()
 
 
 def tables(*names):

@@ -54,3 +54,37 @@ def noise_factor(front_density, front_gain, mixer_density, source_ohms=50.0):
 
 def noise_figure_db(*args, **kwargs):
     return 10 * math.log10(noise_factor(*args, **kwargs))
+
+
+def device_densities(lines, block):
+    """Output noise density, in V/rtHz, of each device under block, from ngspice's 'print all' of a noise run.
+
+    A noise run with a summary point writes, for every device, its total as
+    onoise_<kind>.<path>.<model> and then one more line for each mechanism,
+    whose name extends the total's. So the shortest name under a device's path
+    is its total. block is an instance path such as xdut.xswitch.
+    """
+    totals = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.startswith("onoise_") or " = " not in line:
+            continue
+        name, _, value = line.rpartition(" = ")
+        head, _, path = name.partition(".")
+        if not head.startswith("onoise_") or not path.startswith(block + "."):
+            continue
+        device = ".".join(path.split(".")[: block.count(".") + 2])
+        try:
+            density = float(value)
+        except ValueError:
+            raise MeasurementError(f"line {number}: not a number in {line.strip()!r}") from None
+        if device not in totals or len(name) < len(totals[device][0]):
+            totals[device] = (name, density)
+    if not totals:
+        raise MeasurementError(f"no noise contribution under {block}")
+    return {device: density for device, (_, density) in totals.items()}
+
+
+def share(densities, front_gain, source_ohms=50.0):
+    """Part of the noise factor that the given output densities (V/rtHz at the Gm input) add."""
+    source = 4 * BOLTZMANN * REFERENCE_KELVIN * source_ohms * front_gain**2
+    return sum(density**2 for density in densities.values()) / source

@@ -104,15 +104,18 @@ def nf_tables(tmp_path, states):
 def test_rx_nf_hand_computed(tmp_path):
     source = 4 * BOLTZMANN * 290 * 50
     front_noise, front_gain, frozen, _ = nf_tables(tmp_path, [(source * 9 * 16, 4.0), (source * 9 * 16, 4.0)])
-    result = figures.rx_nf(front_noise, front_gain, frozen)
+    parts = [f"onoise_n.xdut.xswitch.xmseries.nsg13_lv_nmos = {math.sqrt(0.1 * source * 9):.10e}"]
+    result = figures.rx_nf(front_noise, front_gain, frozen, parts)
+    assert result["switch_noise_factor"] == pytest.approx(0.1)
     assert result["nf_db"] == pytest.approx(10 * math.log10(1.5 + math.pi**2 / 8), abs=1e-6)
     assert result["nf_front_db"] == pytest.approx(10 * math.log10(1.5), abs=1e-6)
 
 
 def test_rx_nf_averages_states_in_either_order(tmp_path):
     source = 4 * BOLTZMANN * 290 * 50
-    one = figures.rx_nf(*nf_tables(tmp_path, [(source * 9 * 16, 4.0), (source * 9 * 48, 4.0)])[:3])
-    two = figures.rx_nf(*nf_tables(tmp_path, [(source * 9 * 48, 4.0), (source * 9 * 16, 4.0)])[:3])
+    parts = ["onoise_n.xdut.xswitch.xmseries.nsg13_lv_nmos = 1e-10"]
+    one = figures.rx_nf(*nf_tables(tmp_path, [(source * 9 * 16, 4.0), (source * 9 * 48, 4.0)])[:3], parts)
+    two = figures.rx_nf(*nf_tables(tmp_path, [(source * 9 * 48, 4.0), (source * 9 * 16, 4.0)])[:3], parts)
     assert one["nf_db"] == pytest.approx(two["nf_db"])
     assert one["nf_db"] == pytest.approx(10 * math.log10(1.5 + 2 * math.pi**2 / 8), abs=1e-6)
 

@@ -49,3 +49,38 @@ def test_no_state_or_zero_gain_fails():
         frozen_input_density([])
     with pytest.raises(MeasurementError):
         frozen_input_density([(1e-16, 0.0)])
+
+
+def parts():
+    with open("tests/cases/noise_parts.txt") as handle:
+        return handle.read().splitlines()
+
+
+def test_device_totals_under_a_block():
+    from karif.noise import device_densities
+
+    densities = device_densities(parts(), "xdut.xswitch")
+    assert densities == {"xdut.xswitch.xmseries": 5e-10, "xdut.xswitch.xrbleed": 1e-10, "xdut.xswitch.xcdc": 2e-10}
+
+
+def test_totals_do_not_depend_on_line_order():
+    from karif.noise import device_densities
+
+    assert device_densities(parts()[::-1], "xdut.xswitch") == device_densities(parts(), "xdut.xswitch")
+
+
+def test_switch_share_known():
+    from karif.noise import share
+
+    # 5e-10, 1e-10 and 2e-10 V/rtHz behind a gain of 2 from a 50 ohm source
+    expected = (25e-20 + 1e-20 + 4e-20) / (4 * BOLTZMANN * 290 * 50 * 4)
+    assert share({"a": 5e-10, "b": 1e-10, "c": 2e-10}, 2.0) == pytest.approx(expected)
+
+
+def test_absent_block_and_garbled_value_fail():
+    from karif.noise import device_densities
+
+    with pytest.raises(MeasurementError, match="no noise contribution"):
+        device_densities(parts(), "xdut.xnothing")
+    with pytest.raises(MeasurementError, match="not a number"):
+        device_densities(["onoise_n.xdut.xswitch.xmseries.nsg13_lv_nmos = 5.0e-1x"], "xdut.xswitch")

@@ -60,29 +60,29 @@ T {15.6 kohm, REF 0.31 V above ground} 1550 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1700 200 0 0 {name=CREF model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 170 0 0 {name=l31 lab=REF}
 C {lab_pin.sym} 1700 230 0 0 {name=l32 lab=VSS}
-T {1 pF holds the MF1 gate still, 69 deg margin unloaded} 1730 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=MF1 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1 pF holds the MF1 gate still, 60 deg margin with the switches open} 1730 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=MF1 l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 0 {name=l33 lab=VCM}
 C {lab_pin.sym} 1780 200 0 0 {name=l34 lab=REF}
 C {lab_pin.sym} 1820 230 0 0 {name=l35 lab=FB}
 C {lab_pin.sym} 1820 200 0 0 {name=l36 lab=VCM}
-T {VCM = REF + Vsg, tracks |Vtp| as the notch replica does} 1840 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 500 0 0 {name=MN2 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {VCM = REF + Vsg at 80 uA, tracks |Vtp| as the notch replica does} 1840 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 500 0 0 {name=MN2 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 470 0 0 {name=l37 lab=FB}
 C {lab_pin.sym} 1780 500 0 0 {name=l38 lab=IREF}
 C {lab_pin.sym} 1820 530 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 1820 500 0 0 {name=l40 lab=VSS}
-T {20 uA sink biases the follower} 1840 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 500 0 0 {name=RFB w=0.5e-6 l=48.04e-6 model=rppd body=VSS spiceprefix=X b=3 m=1}
+T {80 uA sink biases the follower, four MN0 units} 1840 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 500 0 0 {name=RFB w=0.5e-6 l=48.38e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 470 0 0 {name=l41 lab=FB}
 C {lab_pin.sym} 2000 530 0 0 {name=l42 lab=VSS}
-T {100 kohm, follower loop gain 11} 2030 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -100 0 0 {name=MF2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {25 kohm, follower loop gain 11} 2030 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -100 0 0 {name=MF2 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -130 0 0 {name=l43 lab=VDD}
 C {lab_pin.sym} 2080 -100 0 0 {name=l44 lab=FB}
 C {lab_pin.sym} 2120 -70 0 0 {name=l45 lab=VCM}
 C {lab_pin.sym} 2120 -100 0 0 {name=l46 lab=VDD}
-T {sources the settle-switch charge, small gate keeps the second pole high} 2140 -150 0 0 0.2 0.2 {}
+T {sources the settle-switch charge, 0.36 mA with FB low at slow_hot} 2140 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 200 0 0 {name=CDEC model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 170 0 0 {name=l47 lab=VCM}
 C {lab_pin.sym} 2400 230 0 0 {name=l48 lab=VSS}

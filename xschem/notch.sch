@@ -87,12 +87,12 @@ C {lab_pin.sym} 1480 300 0 0 {name=l_MTRP_G lab=NG}
 C {lab_pin.sym} 1520 330 0 0 {name=l_MTRP_D lab=OUTP}
 C {lab_pin.sym} 1520 300 0 0 {name=l_MTRP_B lab=VCM}
 T {deep-triode notch resistor, about 2.2 Mohm} 1540 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MSTP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MSTP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l_MSTP_S lab=VCM}
 C {lab_pin.sym} -20 600 0 0 {name=l_MSTP_G lab=SETTLE_B}
 C {lab_pin.sym} 20 630 0 0 {name=l_MSTP_D lab=OUTP}
 C {lab_pin.sym} 20 600 0 0 {name=l_MSTP_B lab=VCM}
-T {settle switch, about 4 kohm at Vsg 0.8 V} 40 550 0 0 0.2 0.2 {}
+T {settle switch, 1 kohm at Vsg 0.8 V, 1.3 kohm at slow_hot} 40 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=MRXNN l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 570 0 0 {name=l_MRXNN_D lab=INN}
 C {lab_pin.sym} 280 600 0 0 {name=l_MRXNN_G lab=EN_RX}
@@ -127,12 +127,12 @@ C {lab_pin.sym} -20 900 0 0 {name=l_MTRN_G lab=NG}
 C {lab_pin.sym} 20 930 0 0 {name=l_MTRN_D lab=OUTN}
 C {lab_pin.sym} 20 900 0 0 {name=l_MTRN_B lab=VCM}
 T {matches MTRP} 40 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 900 0 0 {name=MSTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 900 0 0 {name=MSTN l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 870 0 0 {name=l_MSTN_S lab=VCM}
 C {lab_pin.sym} 280 900 0 0 {name=l_MSTN_G lab=SETTLE_B}
 C {lab_pin.sym} 320 930 0 0 {name=l_MSTN_D lab=OUTN}
 C {lab_pin.sym} 320 900 0 0 {name=l_MSTN_B lab=VCM}
-T {settle switch, about 4 kohm at Vsg 0.8 V} 340 850 0 0 0.2 0.2 {}
+T {settle switch, 1 kohm at Vsg 0.8 V, 1.3 kohm at slow_hot} 340 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=MREP1 l=21.3u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 870 0 0 {name=l_MREP1_S lab=VCM}
 C {lab_pin.sym} 580 900 0 0 {name=l_MREP1_G lab=NG}

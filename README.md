@@ -25,11 +25,11 @@ Rows that are not met stand in `signoff/pending` with their reasons, and CI prin
 ## Use
 
 ```
-python3 -m pip install -e ".[test]" && make rx_tran
+python3 -m pip install -r requirements.txt && make rx_tran
 make test
 ```
 
-The first command installs the measurement package and runs the main job, a transient of the whole front end at the typical corner (a -40 dBm tone 1 MHz above a 2.44 GHz LO). The second runs the measurement tests and then the whole sign-off.
+The first command installs the two Python packages that the measurements and their tests import, and runs the main job, a transient of the whole front end at the typical corner (a -40 dBm tone 1 MHz above a 2.44 GHz LO). The second runs the measurement tests and then the whole sign-off.
 
 The project needs ngspice, xschem, make, Python 3.11 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and the `signoff` command. `signoff` judges every row of the specification at every corner. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
