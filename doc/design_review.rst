@@ -28,9 +28,10 @@ comes from a second reading of the plan.
        each quad sits all on, all off or in one state, and the mixer may collapse. A bench that leaves the
        LO at dc measures a different circuit in every sample.
      - high
-     - Every small-signal bench freezes the quad. It forces the self-biased input of each limiter to a
-       rail, so the limiter drives its quad side to the opposite rail through its own output resistance,
-       runs once in each LO state and takes the worse.
+     - Every small-signal bench freezes the quad, runs once in each LO state and takes the worse. The
+       whole-front-end benches hold the self-biased input of each limiter at a rail, so the limiter drives
+       its quad side to the other rail through its own output resistance. The channel-alone notch bench
+       drives the quad gates to the rails through 300 ohm, about the limiter's output resistance.
      - ``rx_psrr``, ``rx_nf``, ``rx_s11``, ``rx_isolation`` and ``notch`` benches, which print or use both
        states
    * - 3
@@ -38,8 +39,10 @@ comes from a second reading of the plan.
        coupling caps pass the step to the baseband gates, and the triode device alone takes tens of
        microseconds to recover. Every short transient would measure a starved baseband stage.
      - high
-     - A settle switch of about 5 kohm from each baseband gate to VCM, closed while SETTLE is high. Benches
-       hold SETTLE for the first 0.4 us and measure from 0.5 us.
+     - A settle switch from each baseband gate to VCM, closed while SETTLE is high. Benches hold SETTLE
+       for the first 0.4 us and measure from 0.5 us. The switch came out at about 1 kohm, and the VCM
+       follower was made strong enough to refill the coupling caps, because at 5 kohm the gates were still
+       41 mV low at slow_hot when the switch opened.
      - ``rx_tran``, whose measurement refuses a window where a baseband gate lies more than 20 mV from
        VCM (``tests/test_settle.py``)
    * - 4
