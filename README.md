@@ -16,9 +16,29 @@ Karif is the receive front end of a 2.4 GHz IEEE 802.11 direct-sequence WLAN rad
 
 ## Results
 
-The figures below come from one `signoff run signoff/karif.toml` of the whole project (the CI run of this revision), at the four corners of the specification. Every figure is from the schematic, with estimated wire loads. No block is drawn yet, so nothing is from an extracted layout, and the model does not exist yet. The noise figure is an estimate from `.noise`, as the specification defines it.
+The figures below come from `.ci/run` on a clean clone of main on 2026-12-22, which ran `signoff run signoff/karif.toml` over the four corners of the specification and ended in SIGNOFF OPEN. Every figure is from the schematic, with estimated wire loads. No block is drawn yet, so nothing is from an extracted layout, and the model does not exist yet. The noise figure is an estimate from `.noise`, as the specification defines it.
 
-RESULTS_TABLE
+| Row | Limit | Worst over corners | Where | Status |
+|---|---|---|---|---|
+| Noise figure at 1 MHz, double sideband (estimate) | at most 7 dB | 7.98 dB (6.83 dB at typ) | slow_hot | missed, pending |
+| S11, 2.40 to 2.48 GHz | at most -10 dB | -21.1 dB | fast_cold | met |
+| Conversion gain at 1 MHz | at least 24 dB | 28.8 dB (30.5 dB at typ) | slow_hot | met |
+| Conversion gain, stretch | at least 30 dB | 28.8 dB | slow_hot | missed (stretch) |
+| In-channel IIP3, from the model | at least -20 dBm | | | model not built, pending |
+| DC notch corner, 20 mismatch samples at each corner | 2 to 11 kHz | 3.74 kHz (3.74 to 5.86 kHz) | slow_hot | met on the schematic; layout pending |
+| Supply ripple rejection at 1 MHz, 8 mismatch samples | at least 35 dB | 42.3 dB | typ | met on the schematic; layout pending |
+| Supply ripple rejection at 1 MHz, every corner | at least 35 dB | 40.4 dB | slow_cold | met on the schematic; layout pending |
+| Power | at most 18 mW at typ | 12.9 mW | typ | met |
+| Test-mode isolation at 2.45 GHz, stretch | at least 25 dB | 29.7 dB | fast_cold | met (stretch) |
+| Image rejection of an upper-sideband tone, typ | at least 25 dB | 54.8 dB | typ | met |
+| Image rejection, every corner | at least 25 dB | 45.3 dB | fast_cold | met |
+| LO limiter start-up after the supply ramp | at most 100 ns | 20.6 ns | slow_hot | met |
+| LO limiter self-bias loop phase margin | at least 45 deg | 81.1 deg | slow_cold | met |
+| VCM follower loop phase margin (own row) | at least 45 deg | 59.9 deg | slow_cold | met |
+| Model against transistors, conversion gain | at most 1 dB | | | model not built, pending |
+| test_control bench, reset test, flow and slack (six rows) | | | | not built, pending |
+
+The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and fast_cold (ff, 1.32 V, -20 C), with the resistor and capacitor corners that match. The input switch adds 0.073 to the noise factor at typ and 0.118 at slow_hot (bench rx_nf, figure `switch_noise_factor`), and the switch and LNA together, up to the Gm input, give 2.35 dB at typ.
 
 Rows that are not met stand in `signoff/pending` with their reasons, and CI prints that list.
 
@@ -49,4 +69,4 @@ Netlists are built from the schematics into `build/`, which is never committed.
 
 ## CPU time
 
-CPU_TIME
+One `.ci/run` on a clean clone took 8 min 9 s of wall time and 26.4 CPU-minutes on an 8-core machine (2026-12-22). Of that, the four rx_tran transients took 23.8 CPU-minutes: 5.4 min at typ, 5.3 min at slow_hot and slow_cold, and 7.9 min at fast_cold. The 20-sample notch runs at four corners took 0.6 min in all, and every other bench less than a minute. On two cores the same run should take about 14 minutes. rx_tran runs at reltol 1e-3, three times faster than at 1e-4, for a gain 0.13 dB lower at typ.
