@@ -1,6 +1,8 @@
 """Figures of each bench, from the tables its deck wrote."""
 
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -17,10 +19,11 @@ BASEBAND_HZ = RF_HZ - LO_HZ
 WINDOW = (0.5e-6, 1.5e-6)
 BAND = (2.40e9, 2.48e9)
 NOTCH_WINDOW_KHZ = (2.0, 11.0)
-STATES = ("state1", "state2")
 
 
 def db(ratio):
+    if ratio == 0:
+        raise MeasurementError("a gain of zero has no value in dB")
     return 20 * math.log10(abs(ratio))
 
 
@@ -118,8 +121,6 @@ def loop_margin(table):
 
 
 def run_folder():
-    import os
-
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise MeasurementError("SIGNOFF_DIR is not set")
@@ -154,8 +155,6 @@ def tables(*names):
 
 def main(figure_function, *names):
     """Read the named tables from the run folder, print their figures, and exit non-zero on any failure."""
-    import sys
-
     try:
         for name, value in figure_function(*tables(*names)).items():
             emit(name, value)

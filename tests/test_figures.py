@@ -83,6 +83,13 @@ def test_rx_isolation_known(tmp_path):
     assert figures.rx_isolation(test, receive)["isolation_db"] < 0
 
 
+def test_rx_isolation_refuses_a_dead_output(tmp_path):
+    receive = write_table(tmp_path / "r.txt", ("frequency", [2.45e9]), {"lna_out": [6.0 + 1j], "pin": [0.5 + 0j]})
+    dead = write_table(tmp_path / "t.txt", ("frequency", [2.45e9]), {"lna_out": [0j], "pin": [0.5 + 0j]})
+    with pytest.raises(MeasurementError, match="zero"):
+        figures.rx_isolation(receive, dead)
+
+
 def test_rx_isolation_refuses_a_sweep(tmp_path):
     sweep = write_table(tmp_path / "s.txt", ("frequency", [2.4e9, 2.5e9]), {"lna_out": [1 + 0j, 1 + 0j], "pin": [1 + 0j, 1 + 0j]})
     with pytest.raises(MeasurementError, match="one expected"):
