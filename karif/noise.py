@@ -16,6 +16,11 @@ REFERENCE_KELVIN = 290.0
 SWITCHING_FACTOR = math.pi**2 / 8
 
 
+def source_density(front_gain, source_ohms=50.0):
+    """Noise of the source resistor at 290 K at the Gm input, in V^2/Hz."""
+    return 4 * BOLTZMANN * REFERENCE_KELVIN * source_ohms * front_gain**2
+
+
 def frozen_input_density(states):
     """Mean over the LO states of the frozen output noise referred to the Gm input, in V^2/Hz.
 
@@ -48,8 +53,7 @@ def noise_factor(front_density, front_gain, mixer_density, source_ohms=50.0):
     for name, value in (("front_gain", front_gain), ("source_ohms", source_ohms)):
         if not value > 0:
             raise MeasurementError(f"{name} is {value}")
-    source = 4 * BOLTZMANN * REFERENCE_KELVIN * source_ohms * front_gain**2
-    return 1 + (front_density + SWITCHING_FACTOR * mixer_density) / source
+    return 1 + (front_density + SWITCHING_FACTOR * mixer_density) / source_density(front_gain, source_ohms)
 
 
 def noise_figure_db(*args, **kwargs):
@@ -69,8 +73,8 @@ def device_densities(lines, block):
         if not line.startswith("onoise_") or " = " not in line:
             continue
         name, _, value = line.rpartition(" = ")
-        head, _, path = name.partition(".")
-        if not head.startswith("onoise_") or not path.startswith(block + "."):
+        path = name.partition(".")[2]
+        if not path.startswith(block + "."):
             continue
         device = ".".join(path.split(".")[: block.count(".") + 2])
         try:
@@ -86,5 +90,4 @@ def device_densities(lines, block):
 
 def share(densities, front_gain, source_ohms=50.0):
     """Part of the noise factor that the given output densities (V/rtHz at the Gm input) add."""
-    source = 4 * BOLTZMANN * REFERENCE_KELVIN * source_ohms * front_gain**2
-    return sum(density**2 for density in densities.values()) / source
+    return sum(density**2 for density in densities.values()) / source_density(front_gain, source_ohms)
