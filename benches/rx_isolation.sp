@@ -9,6 +9,7 @@ vvdd vdd 0 {vdd}
 vrf rf_src 0 dc 0 ac 1
 rrf rf_src rf_in 50
 
+.include frontend_pins.spice
 .include frontend_frozen.spice
 
 .control

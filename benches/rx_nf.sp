@@ -9,6 +9,7 @@ vvdd vdd 0 {vdd}
 vrf rf_src 0 dc 0 ac 1
 rrf rf_src rf_in 50 noisy=0
 
+.include frontend_pins.spice
 .include frontend_frozen.spice
 
 * Gm input drive for the baseband run. Both caps are a negligible 1 fF during the RF run. For

@@ -5,9 +5,8 @@ Karif rx_tran: whole front end, -40 dBm tone 1 MHz above a 2.44 GHz LO
 * 0.13 dB below a run at 1e-4 and the image rejection within 1.2 dB.
 .options reltol=1e-3
 
-* supplies
+* analog supply
 vvdd vdd 0 {vdd}
-vvddd vddd 0 {vdd_dig}
 
 * antenna port: -40 dBm available is 6.325 mV peak EMF behind 50 ohm
 vrf rf_src 0 dc 0 sin(0 6.325m 2.441e9)
@@ -23,33 +22,10 @@ rlo_qp lo_qp_src lo_qp 50
 rlo_in lo_in_src lo_in 50
 rlo_qn lo_qn_src lo_qn 50
 
-* bias references
-iiref vdd iref 20u
-riref vdd iref 10meg
-inotch inotch 0 0.52u
-rinotch inotch 0 100meg
-
-* receive mode; SETTLE holds the notch while the LO starts, released at 0.4 us
-vtest test_src 0 0
-rtest test_src test 1k
+* SETTLE holds the notch while the LO starts, released at 0.4 us
 vsettle settle_src 0 pwl(0 {vdd_dig} 0.4u {vdd_dig} 0.402u 0)
-rsettle settle_src settle 1k
-vclk clk_src 0 0
-rclk clk_src clk 1k
-vrst rst_src 0 {vdd_dig}
-rrst rst_src rst_n 1k
-vtbus tbus_src 0 0.84
-rtbus_p tbus_src tbus_p 50
-rtbus_n tbus_src tbus_n 50
 
-* baseband loads
-cbb_ip bb_ip 0 1p
-cbb_in bb_in 0 1p
-cbb_qp bb_qp 0 1p
-cbb_qn bb_qn 0 1p
-
-xdut rf_in lo_ip lo_in lo_qp lo_qn bb_ip bb_in bb_qp bb_qn iref inotch settle test tbus_p tbus_n clk rst_n
-+ vdd vddd 0 karif_rx
+.include frontend_pins.spice
 
 .save v(rf_in) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(vdd) v(vddd) i(vvdd) i(vvddd)
 + v(xdut.vcm) v(xdut.xch_i.bgp) v(xdut.xch_i.bgn) v(xdut.xch_q.bgp) v(xdut.xch_q.bgn)

@@ -1,0 +1,32 @@
+* Whole front end with its references, control pins and baseband loads, shared by the benches.
+* The including deck supplies VDD, the antenna port, the LO ports and the SETTLE source (settle_src).
+
+vvddd vddd 0 {vdd_dig}
+
+* bias references
+iiref vdd iref 20u
+riref vdd iref 10meg
+inotch inotch 0 0.52u
+rinotch inotch 0 100meg
+
+* mode and control pins; test_mode=1 selects test mode
+.param test_mode=0
+vtest test_src 0 {vdd_dig*test_mode}
+rtest test_src test 1k
+rsettle settle_src settle 1k
+vclk clk_src 0 0
+rclk clk_src clk 1k
+vrst rst_src 0 {vdd_dig}
+rrst rst_src rst_n 1k
+vtbus tbus_src 0 0.84
+rtbus_p tbus_src tbus_p 50
+rtbus_n tbus_src tbus_n 50
+
+* baseband loads
+cbb_ip bb_ip 0 1p
+cbb_in bb_in 0 1p
+cbb_qp bb_qp 0 1p
+cbb_qn bb_qn 0 1p
+
+xdut rf_in lo_ip lo_in lo_qp lo_qn bb_ip bb_in bb_qp bb_qn iref inotch settle test tbus_p tbus_n clk rst_n
++ vdd vddd 0 karif_rx
