@@ -51,13 +51,13 @@ vgate_a gate_a_copy gate_a_sense 0
 vseries gate_a gate_a_sense dc 0 ac 0
 efollow_drain_a drain_a_copy 0 vcm 0 1
 vdrain_a drain_a_copy drain_a 0
-xpass_a drain_a gate_a vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xpass_a drain_a gate_a vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 
 efollow_gate_b gate_b_copy 0 xdut.fb 0 1
 vgate_b gate_b_copy gate_b 0
 efollow_drain_b drain_b_copy 0 vcm 0 1
 vdrain_b drain_b_copy drain_b 0
-xpass_b drain_b gate_b vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xpass_b drain_b gate_b vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 
 fgate_a xdut.fb 0 vgate_a 1
 fgate_b 0 xdut.fb vgate_b 1

@@ -115,6 +115,15 @@ def lo_startup(table, lo_hz=2.48e9):
     return {"startup_ns": seconds * 1e9}
 
 
+def bias_startup(operating_point, ramp, tolerance=0.002):
+    """Latest settling of the bias lines and VCM after the supply ramp, in ns."""
+    times = []
+    for node in ("ib_lna", "ib_ch_i", "vcm"):
+        target = single(operating_point, node)
+        times.append(startup.settling_time(ramp["time"], ramp["v(vdd)"], ramp[node], target, tolerance))
+    return {"startup_ns": max(times) * 1e9}
+
+
 def loop_margin(table):
     margin, crossover = loop.phase_margin(table["frequency"], table["loop_gain"])
     return {"phase_margin_deg": margin, "crossover_mhz": crossover / 1e6}

@@ -39,3 +39,30 @@ def startup_time(time, supply, output, period, low_share=0.1, high_share=0.9, se
     failing = np.nonzero(~full)[0]
     first = 0 if failing.size == 0 else failing[-1] + 1
     return edges[first] - ramp_end
+
+
+def settling_time(time, supply, value, target, tolerance):
+    """Seconds from the end of the supply ramp until value stays within tolerance of target.
+
+    target is the node's operating point at full supply, so a circuit that starts
+    into another state (a bias core stuck at zero current) never settles and is refused.
+    """
+    time = np.asarray(time, dtype=float)
+    supply = np.asarray(supply, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not (time.shape == supply.shape == value.shape) or time.size < 4:
+        raise MeasurementError("time, supply and value must be equal arrays")
+    if tolerance <= 0:
+        raise MeasurementError("tolerance must be positive")
+    final = supply[-1]
+    if final <= 0:
+        raise MeasurementError("the supply ends at or below zero")
+    ramp_end = time[np.argmax(supply >= 0.99 * final)]
+
+    outside = np.abs(value - target) > tolerance
+    if outside[-1]:
+        raise MeasurementError(f"ends {value[-1] - target:+.4g} V from its operating point")
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    return max(time[last + 1] - ramp_end, 0.0)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from karif.errors import MeasurementError
-from karif.startup import startup_time
+from karif.startup import settling_time, startup_time
 
 PERIOD = 1 / 2.48e9
 
@@ -37,3 +37,34 @@ def test_coarse_step_fails():
     time = np.linspace(0, 200e-9, 300)
     with pytest.raises(MeasurementError, match="coarse"):
         startup_time(time, np.full_like(time, 1.2), np.zeros_like(time), PERIOD)
+
+
+def settling_case(settle_at, final=0.34, ramp_end=30e-9, stop=2e-6, vdd=1.2):
+    time = np.linspace(0, stop, 4001)
+    supply = np.clip(time / ramp_end, 0, 1) * vdd
+    value = np.where(time < settle_at, final * time / settle_at, final)
+    return time, supply, value
+
+
+def test_settling_known_time():
+    time, supply, value = settling_case(500e-9)
+    # the ramp reaches 99% at 29.7 ns, and the value is within 2 mV from 497 ns on
+    assert settling_time(time, supply, value, 0.34, 0.002) == pytest.approx(497e-9 - 29.7e-9, abs=2e-9)
+
+
+def test_settling_reads_the_later_node_longer():
+    early = settling_time(*settling_case(200e-9), 0.34, 0.002)
+    late = settling_time(*settling_case(800e-9), 0.34, 0.002)
+    assert late > 3 * early
+
+
+def test_settling_refuses_another_state():
+    time, supply, value = settling_case(500e-9)
+    with pytest.raises(MeasurementError, match="operating point"):
+        settling_time(time, supply, value, 0.30, 0.002)
+
+
+def test_settling_refuses_unequal_arrays():
+    time, supply, value = settling_case(500e-9)
+    with pytest.raises(MeasurementError, match="equal"):
+        settling_time(time, supply[:-1], value, 0.34, 0.002)

@@ -24,13 +24,13 @@ C {lab_pin.sym} 280 0 0 0 {name=l_MTAIL_G lab=IB}
 C {lab_pin.sym} 320 30 0 0 {name=l_MTAIL_S lab=VSS}
 C {lab_pin.sym} 320 0 0 0 {name=l_MTAIL_B lab=VSS}
 T {80 times IB, 1.5 mA at a 0.2 V drain} 340 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MGP l=0.13u w=240u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MGP l=0.13u w=320u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l_MGP_D lab=DP}
 C {lab_pin.sym} 580 0 0 0 {name=l_MGP_G lab=GP}
 C {lab_pin.sym} 620 30 0 0 {name=l_MGP_S lab=TAIL}
 C {lab_pin.sym} 620 0 0 0 {name=l_MGP_B lab=VSS}
-T {8u fingers, 14 mS at 0.77 mA, 2 nV/rtHz each at 1 MHz for 0.3 pF of gate load} 640 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MGN l=0.13u w=240u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8u fingers, 15 mS at 0.79 mA, flicker times Cgg is fixed so wide and quiet} 640 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MGN l=0.13u w=320u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l_MGN_D lab=DN}
 C {lab_pin.sym} 880 0 0 0 {name=l_MGN_G lab=GN}
 C {lab_pin.sym} 920 30 0 0 {name=l_MGN_S lab=TAIL}
@@ -72,15 +72,15 @@ C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=CL model=cap_cmim w=86.8u l=86.8u 
 C {lab_pin.sym} 1200 270 0 0 {name=l_CL_P lab=OUTP}
 C {lab_pin.sym} 1200 330 0 0 {name=l_CL_M lab=OUTN}
 T {11.3 pF across the loads, first pole near 15 MHz} 1240 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 300 0 0 {name=C2 model=cap_cmim w=21.8u l=21.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 300 0 0 {name=C2 model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 270 0 0 {name=l_C2_P lab=GP}
 C {lab_pin.sym} 1500 330 0 0 {name=l_C2_M lab=RFIN}
-T {0.72 pF, 88 MHz high-pass with RBP, the gate load lowers only the passband} 1540 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RBP w=1u l=9.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {3 pF, nine tenths of the LNA output reaches the Gm gate} 1540 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RBP w=2u l=4.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l_RBP_P lab=VBIAS}
 C {lab_pin.sym} 0 630 0 0 {name=l_RBP_M lab=GP}
-T {2.5 kohm, about 6 kohm across the LNA output per channel} 40 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=RBN w=1u l=9.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {610 ohm, 87 MHz high-pass with C2, part of the LNA load at RF} 40 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=RBN w=2u l=4.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 570 0 0 {name=l_RBN_P lab=VBIAS}
 C {lab_pin.sym} 300 630 0 0 {name=l_RBN_M lab=GN}
 T {matches RBP} 340 550 0 0 0.2 0.2 {}
