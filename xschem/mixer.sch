@@ -18,22 +18,32 @@ C {lab_pin.sym} -20 0 0 0 {name=l_MREF_G lab=IB}
 C {lab_pin.sym} 20 30 0 0 {name=l_MREF_S lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l_MREF_B lab=VSS}
 T {IB diode at 2.5 uA/um, vdsat near 0.14 V} 40 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MTAIL l=0.5u w=640u ng=128 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l_MTAIL_D lab=TAIL}
-C {lab_pin.sym} 280 0 0 0 {name=l_MTAIL_G lab=IB}
-C {lab_pin.sym} 320 30 0 0 {name=l_MTAIL_S lab=VSS}
-C {lab_pin.sym} 320 0 0 0 {name=l_MTAIL_B lab=VSS}
-T {80 times IB, 1.5 mA at a 0.2 V drain} 340 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MTAILP l=0.5u w=320u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 0 {name=l_MTAILP_D lab=TAILP}
+C {lab_pin.sym} 280 0 0 0 {name=l_MTAILP_G lab=IB}
+C {lab_pin.sym} 320 30 0 0 {name=l_MTAILP_S lab=VSS}
+C {lab_pin.sym} 320 0 0 0 {name=l_MTAILP_B lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=MTAILN l=0.5u w=320u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -330 0 0 {name=l_MTAILN_D lab=TAILN}
+C {lab_pin.sym} 280 -300 0 0 {name=l_MTAILN_G lab=IB}
+C {lab_pin.sym} 320 -270 0 0 {name=l_MTAILN_S lab=VSS}
+C {lab_pin.sym} 320 -300 0 0 {name=l_MTAILN_B lab=VSS}
+T {matches MTAILP} 340 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=RSD w=8u l=0.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 -330 0 0 {name=l_RSD_P lab=TAILP}
+C {lab_pin.sym} 600 -270 0 0 {name=l_RSD_M lab=TAILN}
+T {35 ohm between the split tails, 3 dB more Gm linearity for 0.3 dB of noise} 640 -350 0 0 0.2 0.2 {}
+T {40 times IB for each side, 0.8 mA at a 0.2 V drain} 340 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MGP l=0.13u w=320u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l_MGP_D lab=DP}
 C {lab_pin.sym} 580 0 0 0 {name=l_MGP_G lab=GP}
-C {lab_pin.sym} 620 30 0 0 {name=l_MGP_S lab=TAIL}
+C {lab_pin.sym} 620 30 0 0 {name=l_MGP_S lab=TAILP}
 C {lab_pin.sym} 620 0 0 0 {name=l_MGP_B lab=VSS}
 T {8u fingers, 15 mS at 0.79 mA, flicker times Cgg is fixed so wide and quiet} 640 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MGN l=0.13u w=320u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l_MGN_D lab=DN}
 C {lab_pin.sym} 880 0 0 0 {name=l_MGN_G lab=GN}
-C {lab_pin.sym} 920 30 0 0 {name=l_MGN_S lab=TAIL}
+C {lab_pin.sym} 920 30 0 0 {name=l_MGN_S lab=TAILN}
 C {lab_pin.sym} 920 0 0 0 {name=l_MGN_B lab=VSS}
 T {matches MGP, gate at ac ground} 940 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MQ1 l=0.13u w=40u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
