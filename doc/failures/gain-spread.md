@@ -1,0 +1,9 @@
+# Conversion gain under 30 dB at slow_hot
+
+The stretch row asks for 30 dB of conversion gain at every corner. The first cut ran from 28.8 dB (slow_hot) to 31.8 dB, because every stage current copied the fixed IREF while every gain is gm times an rppd load.
+
+Attempt 1 fed each stage 60% from a constant-gm core (whose gm follows 1/R of an rppd) and 40% from IREF. The signoff run made under the planted-fault check of the current main (schematic, bench rx_tran) read 30.03 dB at typ, 27.97 dB at slow_hot, 29.35 dB at slow_cold and 31.09 dB at fast_cold, so the spread did not shrink, because the linearity work of the same change (Gm degeneration, the baseband stage at twice the current with half the load) lowered the gain by about 0.5 dB everywhere.
+
+We split slow_hot against typ with the frozen gains of bench rx_nf in the same run. From the pin to the Gm input it loses 0.3 dB (15.89 against 16.19 dB), the frozen channel from the Gm input to the baseband output loses 1.05 dB (18.74 against 19.79 dB), and the gap between the frozen product times 2/pi and the transient grows from 2.0 to 2.7 dB, so the commutation loses 0.7 dB more. The quad sees slower LO edges from the limiters at ss, 1.08 V, 85 C and keeps the least headroom there (see quad-headroom-hot.md).
+
+More gain at every corner is not a cure, since the in-channel IIP3 row is set at the output and the two-tone run keeps about 3 dB of margin at typ. The row stays a missed stretch goal with 27.97 dB at slow_hot. A second attempt would feed the quad a faster edge at slow_hot and scale the mixer current with temperature.
