@@ -18,19 +18,19 @@ rrf rf_src rf_in 50 noisy=0
 * noise reaches one gate only and reads as input noise that the mixer never sees at RF.
 .param drive_cap=1f
 vgm gm_src 0 dc 0 ac 0
-cgm_p gm_src xdut.xch_i.xmixer.gp {drive_cap}
-cgm_n xdut.xch_i.xmixer.gn 0 {drive_cap}
+cgm_p gm_src xdut.xch_i.gp {drive_cap}
+cgm_n xdut.xch_i.gn 0 {drive_cap}
 
 .control
 set wr_singlescale
 set wr_vecnames
 
 * RF stage: antenna pin to the Gm input of channel I, 1 MHz above the LO
-noise v(xdut.xch_i.xmixer.gp, xdut.xch_i.xmixer.gn) vrf lin 1 2.441e9 2.441e9 1
+noise v(xdut.xch_i.gp, xdut.xch_i.gn) vrf lin 1 2.441e9 2.441e9 1
 wrdata rx_nf_front_noise.txt onoise_spectrum
 print all > rx_nf_front_parts.txt
 ac lin 1 2.441e9 2.441e9
-let gm_in = v(xdut.xch_i.xmixer.gp) - v(xdut.xch_i.xmixer.gn)
+let gm_in = v(xdut.xch_i.gp) - v(xdut.xch_i.gn)
 let emf = v(rf_src)
 wrdata rx_nf_front_gain.txt gm_in emf
 
@@ -43,7 +43,7 @@ noise v(bb_ip, bb_in) vgm lin 1 1e6 1e6
 wrdata rx_nf_state1_noise.txt onoise_spectrum
 ac lin 1 1e6 1e6
 let bb = v(bb_ip) - v(bb_in)
-let gm_in = v(xdut.xch_i.xmixer.gp) - v(xdut.xch_i.xmixer.gn)
+let gm_in = v(xdut.xch_i.gp) - v(xdut.xch_i.gn)
 wrdata rx_nf_state1_gain.txt bb gm_in
 
 alterparam state=0
@@ -54,7 +54,7 @@ noise v(bb_ip, bb_in) vgm lin 1 1e6 1e6
 wrdata rx_nf_state2_noise.txt onoise_spectrum
 ac lin 1 1e6 1e6
 let bb = v(bb_ip) - v(bb_in)
-let gm_in = v(xdut.xch_i.xmixer.gp) - v(xdut.xch_i.xmixer.gn)
+let gm_in = v(xdut.xch_i.gp) - v(xdut.xch_i.gn)
 wrdata rx_nf_state2_gain.txt bb gm_in
 .endc
 

@@ -18,13 +18,13 @@ set wr_vecnames
 
 * state 1: RF gain to the Gm inputs, frozen gain from them to baseband, then the ripple alone
 ac lin 1 2.441e9 2.441e9
-let gm_i = v(xdut.xch_i.xmixer.gp) - v(xdut.xch_i.xmixer.gn)
-let gm_q = v(xdut.xch_q.xmixer.gp) - v(xdut.xch_q.xmixer.gn)
+let gm_i = v(xdut.xch_i.gp) - v(xdut.xch_i.gn)
+let gm_q = v(xdut.xch_q.gp) - v(xdut.xch_q.gn)
 let pin = v(rf_in)
 wrdata rx_psrr_rf_state1.txt gm_i gm_q pin
 ac lin 1 1e6 1e6
-let gm_i = v(xdut.xch_i.xmixer.gp) - v(xdut.xch_i.xmixer.gn)
-let gm_q = v(xdut.xch_q.xmixer.gp) - v(xdut.xch_q.xmixer.gn)
+let gm_i = v(xdut.xch_i.gp) - v(xdut.xch_i.gn)
+let gm_q = v(xdut.xch_q.gp) - v(xdut.xch_q.gn)
 let bb_i = v(bb_ip) - v(bb_in)
 let bb_q = v(bb_qp) - v(bb_qn)
 wrdata rx_psrr_baseband_state1.txt bb_i bb_q gm_i gm_q
@@ -41,13 +41,13 @@ reset
 alter vrf acmag=1
 alter vvdd acmag=0
 ac lin 1 2.441e9 2.441e9
-let gm_i = v(xdut.xch_i.xmixer.gp) - v(xdut.xch_i.xmixer.gn)
-let gm_q = v(xdut.xch_q.xmixer.gp) - v(xdut.xch_q.xmixer.gn)
+let gm_i = v(xdut.xch_i.gp) - v(xdut.xch_i.gn)
+let gm_q = v(xdut.xch_q.gp) - v(xdut.xch_q.gn)
 let pin = v(rf_in)
 wrdata rx_psrr_rf_state2.txt gm_i gm_q pin
 ac lin 1 1e6 1e6
-let gm_i = v(xdut.xch_i.xmixer.gp) - v(xdut.xch_i.xmixer.gn)
-let gm_q = v(xdut.xch_q.xmixer.gp) - v(xdut.xch_q.xmixer.gn)
+let gm_i = v(xdut.xch_i.gp) - v(xdut.xch_i.gn)
+let gm_q = v(xdut.xch_q.gp) - v(xdut.xch_q.gn)
 let bb_i = v(bb_ip) - v(bb_in)
 let bb_q = v(bb_qp) - v(bb_qn)
 wrdata rx_psrr_baseband_state2.txt bb_i bb_q gm_i gm_q

@@ -35,6 +35,11 @@ xlo_ip LO_IP lo_i_p VDD VSS lo_limiter
 xlo_in LO_IN lo_i_n VDD VSS lo_limiter
 xlo_qp LO_QP lo_q_p VDD VSS lo_limiter
 xlo_qn LO_QN lo_q_n VDD VSS lo_limiter
+* estimated wire loads: each LO line from its limiter to its quad
+cw_lo_i_p lo_i_p VSS 20f
+cw_lo_i_n lo_i_n VSS 20f
+cw_lo_q_p lo_q_p VSS 20f
+cw_lo_q_n lo_q_n VSS 20f
 
 * I and Q channels; the notch replicas of both share INOTCH
 xch_i lna_out lo_i_p lo_i_n TBUS_P TBUS_N en_rx en_test settle INOTCH ib_ch_i BB_IP BB_IN vcm VDD VSS channel

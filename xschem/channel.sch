@@ -28,6 +28,8 @@ C {lab_pin.sym} 100 -20 0 0 {name=l_xmixer_OUTP lab=MOP}
 C {lab_pin.sym} 100 0 0 0 {name=l_xmixer_OUTN lab=MON}
 C {lab_pin.sym} 100 20 0 0 {name=l_xmixer_VDD lab=VDD}
 C {lab_pin.sym} 100 40 0 0 {name=l_xmixer_VSS lab=VSS}
+C {lab_pin.sym} -100 20 0 0 {name=l_xmixer_GP lab=GP}
+C {lab_pin.sym} -100 40 0 0 {name=l_xmixer_GN lab=GN}
 C {notch.sym} 300 0 0 0 {name=xnotch}
 C {lab_pin.sym} 200 -60 0 0 {name=l_xnotch_INP lab=MOP}
 C {lab_pin.sym} 200 -40 0 0 {name=l_xnotch_INN lab=MON}
@@ -50,23 +52,3 @@ C {lab_pin.sym} 700 -30 0 0 {name=l_xbb_BBP lab=BBP}
 C {lab_pin.sym} 700 -10 0 0 {name=l_xbb_BBN lab=BBN}
 C {lab_pin.sym} 700 10 0 0 {name=l_xbb_VDD lab=VDD}
 C {lab_pin.sym} 700 30 0 0 {name=l_xbb_VSS lab=VSS}
-C {capa.sym} 900 0 0 0 {name=CWMP value=20f m=1}
-C {lab_pin.sym} 900 -30 0 0 {name=l_CWMP_P lab=MOP}
-C {lab_pin.sym} 900 30 0 0 {name=l_CWMP_M lab=VSS}
-T {estimated wire load} 940 -50 0 0 0.2 0.2 {}
-C {capa.sym} 1200 0 0 0 {name=CWMN value=20f m=1}
-C {lab_pin.sym} 1200 -30 0 0 {name=l_CWMN_P lab=MON}
-C {lab_pin.sym} 1200 30 0 0 {name=l_CWMN_M lab=VSS}
-T {estimated wire load} 1240 -50 0 0 0.2 0.2 {}
-C {capa.sym} 1500 0 0 0 {name=CWGP value=10f m=1}
-C {lab_pin.sym} 1500 -30 0 0 {name=l_CWGP_P lab=BGP}
-C {lab_pin.sym} 1500 30 0 0 {name=l_CWGP_M lab=VSS}
-T {estimated wire load} 1540 -50 0 0 0.2 0.2 {}
-C {capa.sym} 0 300 0 0 {name=CWGN value=10f m=1}
-C {lab_pin.sym} 0 270 0 0 {name=l_CWGN_P lab=BGN}
-C {lab_pin.sym} 0 330 0 0 {name=l_CWGN_M lab=VSS}
-T {estimated wire load} 40 250 0 0 0.2 0.2 {}
-C {capa.sym} 300 300 0 0 {name=CWIB value=20f m=1}
-C {lab_pin.sym} 300 270 0 0 {name=l_CWIB_P lab=IB}
-C {lab_pin.sym} 300 330 0 0 {name=l_CWIB_M lab=VSS}
-T {estimated wire load} 340 250 0 0 0.2 0.2 {}

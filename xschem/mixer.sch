@@ -12,6 +12,8 @@ C {opin.sym} -400 -280 0 0 {name=p5 lab=OUTP}
 C {opin.sym} -400 -250 0 0 {name=p6 lab=OUTN}
 C {iopin.sym} -400 -220 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -400 -190 0 0 {name=p8 lab=VSS}
+C {iopin.sym} -400 -160 0 0 {name=p9 lab=GP}
+C {iopin.sym} -400 -130 0 0 {name=p10 lab=GN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MREF l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l_MREF_D lab=IB}
 C {lab_pin.sym} -20 0 0 0 {name=l_MREF_G lab=IB}
@@ -130,11 +132,3 @@ C {sg13g2_pr/rppd.sym} 600 900 0 0 {name=RREP w=1u l=12.2u model=rppd body=VSS s
 C {lab_pin.sym} 600 870 0 0 {name=l_RREP_P lab=REPS}
 C {lab_pin.sym} 600 930 0 0 {name=l_RREP_M lab=VSS}
 T {3.2 kohm sets the tail drain, Gm and tail keep 65 mV at slow_cold} 640 850 0 0 0.2 0.2 {}
-C {capa.sym} 900 900 0 0 {name=CWLP value=20f m=1}
-C {lab_pin.sym} 900 870 0 0 {name=l_CWLP_P lab=LOP}
-C {lab_pin.sym} 900 930 0 0 {name=l_CWLP_M lab=VSS}
-T {estimated wire load} 940 850 0 0 0.2 0.2 {}
-C {capa.sym} 1200 900 0 0 {name=CWLN value=20f m=1}
-C {lab_pin.sym} 1200 870 0 0 {name=l_CWLN_P lab=LON}
-C {lab_pin.sym} 1200 930 0 0 {name=l_CWLN_M lab=VSS}
-T {estimated wire load} 1240 850 0 0 0.2 0.2 {}

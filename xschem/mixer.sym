@@ -35,5 +35,11 @@ T {VDD} 75 14 0 1 0.2 0.2 {}
 B 5 97.5 37.5 102.5 42.5 {name=VSS dir=inout}
 L 4 80 40 100 40 {}
 T {VSS} 75 34 0 1 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=GP dir=inout}
+L 4 -100 20 -80 20 {}
+T {GP} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=GN dir=inout}
+L 4 -100 40 -80 40 {}
+T {GN} -75 34 0 0 0.2 0.2 {}
 T {@symname} -30 -90 0 0 0.25 0.25 {}
 T {@name} -30 65 0 0 0.2 0.2 {}

@@ -77,10 +77,19 @@ C {lab_pin.sym} 880 300 0 0 {name=l_MTSPP_G lab=EN_TEST_B}
 C {lab_pin.sym} 920 330 0 0 {name=l_MTSPP_D lab=LPP}
 C {lab_pin.sym} 920 300 0 0 {name=l_MTSPP_B lab=VDD}
 T {test gate, PMOS half} 940 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=CCP model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 270 0 0 {name=l_CCP_P lab=OUTP}
-C {lab_pin.sym} 1200 330 0 0 {name=l_CCP_M lab=LPP}
-T {15 pF coupling cap, top plate on the baseband gate} 1240 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=CCP1 model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 270 0 0 {name=l_CCP1_P lab=OUTP}
+C {lab_pin.sym} 1200 330 0 0 {name=l_CCP1_M lab=LPP}
+C {sg13g2_pr/cap_cmim.sym} 1260 300 0 0 {name=CCP2 model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 270 0 0 {name=l_CCP2_P lab=OUTP}
+C {lab_pin.sym} 1260 330 0 0 {name=l_CCP2_M lab=LPP}
+C {sg13g2_pr/cap_cmim.sym} 1320 300 0 0 {name=CCP3 model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {lab_pin.sym} 1320 270 0 0 {name=l_CCP3_P lab=OUTP}
+C {lab_pin.sym} 1320 330 0 0 {name=l_CCP3_M lab=LPP}
+C {sg13g2_pr/cap_cmim.sym} 1380 300 0 0 {name=CCP4 model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {lab_pin.sym} 1380 270 0 0 {name=l_CCP4_P lab=OUTP}
+C {lab_pin.sym} 1380 330 0 0 {name=l_CCP4_M lab=LPP}
+T {15 pF coupling cap in four units for the common-centroid layout, top plate on the baseband gate} 1240 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=MTRP l=21.3u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 0 {name=l_MTRP_S lab=VCM}
 C {lab_pin.sym} 1480 300 0 0 {name=l_MTRP_G lab=NG}
@@ -117,9 +126,18 @@ C {lab_pin.sym} 1180 600 0 0 {name=l_MTSPN_G lab=EN_TEST_B}
 C {lab_pin.sym} 1220 630 0 0 {name=l_MTSPN_D lab=LPN}
 C {lab_pin.sym} 1220 600 0 0 {name=l_MTSPN_B lab=VDD}
 T {test gate, PMOS half} 1240 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 600 0 0 {name=CCN model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 570 0 0 {name=l_CCN_P lab=OUTN}
-C {lab_pin.sym} 1500 630 0 0 {name=l_CCN_M lab=LPN}
+C {sg13g2_pr/cap_cmim.sym} 1500 600 0 0 {name=CCN1 model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 570 0 0 {name=l_CCN1_P lab=OUTN}
+C {lab_pin.sym} 1500 630 0 0 {name=l_CCN1_M lab=LPN}
+C {sg13g2_pr/cap_cmim.sym} 1560 600 0 0 {name=CCN2 model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 570 0 0 {name=l_CCN2_P lab=OUTN}
+C {lab_pin.sym} 1560 630 0 0 {name=l_CCN2_M lab=LPN}
+C {sg13g2_pr/cap_cmim.sym} 1620 600 0 0 {name=CCN3 model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {lab_pin.sym} 1620 570 0 0 {name=l_CCN3_P lab=OUTN}
+C {lab_pin.sym} 1620 630 0 0 {name=l_CCN3_M lab=LPN}
+C {sg13g2_pr/cap_cmim.sym} 1680 600 0 0 {name=CCN4 model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {lab_pin.sym} 1680 570 0 0 {name=l_CCN4_P lab=OUTN}
+C {lab_pin.sym} 1680 630 0 0 {name=l_CCN4_M lab=LPN}
 T {matches CCP} 1540 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MTRN l=21.3u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l_MTRN_S lab=VCM}
