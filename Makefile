@@ -8,9 +8,9 @@ CELLS := rf_switch lna lo_limiter channel bias
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEM_DEPS := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all netlists clean
+.PHONY: all netlists layout clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -24,6 +24,18 @@ build/spice/%.spice: xschem/%.sch $(XSCHEM_DEPS)
 	  -o build/spice -N $*.spice $< > build/spice/$*.log 2>&1
 	@test -s $@ || { cat build/spice/$*.log; rm -f $@; exit 1; }
 
+# The channel layout. Magic writes no EXTBlock over rppd, so a KLayout step adds it.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/channel.gds
+
+build/layout/channel.gds: layout/channel.tcl layout/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/channel.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@! grep -E "clash|no drop|no free drop" build/layout/magic.log
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+	python3 layout/extblock.py $@
+
 clean:
 	rm -rf build
 
@@ -33,6 +45,7 @@ rx_tran: netlists
 	signoff sim signoff/karif.toml rx_tran --corner typ
 
 # measurement tests, then the whole sign-off
-test: netlists
+test: netlists layout
 	python3 -m pytest -q
+	signoff run signoff/channel.toml
 	signoff run signoff/karif.toml
