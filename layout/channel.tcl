@@ -102,10 +102,10 @@ proc mos {name type w l nf x drain gate source {well ""}} {
     for {set k 0} {$k <= $nf} {incr k} {
         set xs [expr {$x + $k * $pitch}]
         if {$k % 2 == 0} {
-            rect metal2 [expr {$xs - 0.18}] $stripe_y [expr {$xs + 0.18}] [expr {$drain_bus + 0.2}]
+            rect metal2 [expr {$xs - 0.1}] $stripe_y [expr {$xs + 0.1}] [expr {$drain_bus + 0.2}]
             rect via2 [expr {$xs - 0.18}] [expr {$drain_bus - 0.18}] [expr {$xs + 0.18}] [expr {$drain_bus + 0.18}]
         } else {
-            rect metal2 [expr {$xs - 0.18}] [expr {$source_bus - 0.2}] [expr {$xs + 0.18}] $stripe_y
+            rect metal2 [expr {$xs - 0.1}] [expr {$source_bus - 0.2}] [expr {$xs + 0.1}] $stripe_y
             rect via2 [expr {$xs - 0.18}] [expr {$source_bus - 0.18}] [expr {$xs + 0.18}] [expr {$source_bus + 0.18}]
         }
     }
@@ -130,7 +130,7 @@ proc mos {name type w l nf x drain gate source {well ""}} {
 # rppd standing up, its left edge at x: R1 on top, R2 below
 proc resistor {name w l x top bottom} {
     set xc [expr {$x + $w / 2.0 + 0.2}]
-    place $name $xc 0 rppd w $w l $l guard 0 bar 0 lmin 0.45
+    place $name $xc 0 rppd w $w l $l guard 0 bar 0
     set y1 [expr {$l / 2.0 + 0.28}]
     via_stack $xc $y1 2 3 0.15
     drop $top $xc $y1
@@ -151,7 +151,7 @@ proc free_x {x net y} {
         set clear 1
         foreach found $drops {
             lassign $found xo y0 y1 other
-            if {$other ne $net && abs($xo - $candidate) < 0.9 && $y0 < $y + 0.7 && $low < $y1 + 0.7} {
+            if {abs($xo - $candidate) < 0.9 && $y0 < $y + 0.7 && $low < $y1 + 0.7} {
                 set clear 0
                 break
             }
@@ -175,8 +175,8 @@ proc mim {name w x top bottom} {
     via_stack $xb [expr {$cap_y0 - 0.9}] 4 5
     drop $bottom $xb [expr {$cap_y0 - 0.9}]
     set xt [free_x [expr {$xc + $w / 4.0}] $top [expr {$cap_y0 - 3.6}]]
-    rect metal6 [expr {$xt - 1.0}] [expr {$cap_y0 - 4.6}] [expr {$xt + 1.0}] [expr {$cap_y0 + 2.0}]
-    rect metal5 [expr {$xt - 1.0}] [expr {$cap_y0 - 4.6}] [expr {$xt + 1.0}] [expr {$cap_y0 - 2.6}]
+    rect metal6 [expr {$xt - 1.5}] [expr {$cap_y0 - 5.2}] [expr {$xt + 1.5}] [expr {$cap_y0 + 2.0}]
+    rect metal5 [expr {$xt - 1.5}] [expr {$cap_y0 - 5.2}] [expr {$xt + 1.5}] [expr {$cap_y0 - 2.2}]
     rect via5 [expr {$xt - 0.8}] [expr {$cap_y0 - 4.4}] [expr {$xt + 0.8}] [expr {$cap_y0 - 2.8}]
     via_stack $xt [expr {$cap_y0 - 3.6}] 4 5
     drop $top $xt [expr {$cap_y0 - 3.6}]
@@ -188,7 +188,7 @@ proc mim {name w x top bottom} {
 proc triode_column {prefix x roles} {
     global stripe_y
     set pitch 1.9
-    set xc [expr {$x + 11.3}]
+    set xc [expr {$x + 12.8}]
     set count [llength $roles]
     set y0 [expr {-($count - 1) * $pitch / 2.0}]
     set xd [expr {$xc - 10.84}]
@@ -201,6 +201,11 @@ proc triode_column {prefix x roles} {
         place ${prefix}$i $xc [expr {$yo - $stripe_y}] sg13_lv_pmos w 0.4 l 21.3 nf 1 guard 0 topc 1 botc 0 viagate 0
         set ys $yo
         set yg [expr {$yo + 0.42}]
+        # the generator's end contacts are below the minimum metal area
+        rect metal1 [expr {$xd - 0.5}] [expr {$ys - 0.13}] [expr {$xd + 0.15}] [expr {$ys + 0.13}]
+        rect metal2 [expr {$xd - 0.5}] [expr {$ys - 0.17}] [expr {$xd + 0.1}] [expr {$ys + 0.17}]
+        rect metal1 [expr {$xs - 0.15}] [expr {$ys - 0.13}] [expr {$xs + 0.5}] [expr {$ys + 0.13}]
+
         # every source to the VCM strap on the right
         rect metal2 [expr {$xs - 0.15}] [expr {$ys - 0.2}] [expr {$xs + 0.15}] [expr {$ys + 0.2}]
         if {[lindex $role 0] eq "dummy"} {
@@ -240,7 +245,7 @@ proc triode_column {prefix x roles} {
 
     # the well and its tap along the bottom
     set yw [expr {$y0 - 0.9}]
-    rect nwell [expr {$xd - 3.4}] [expr {$yw - 1.4}] [expr {$xs + 1.2}] [expr {$ytop + 0.9}]
+    rect nwell [expr {$xd - 3.0}] [expr {$yw - 1.4}] [expr {$xs + 1.2}] [expr {$ytop + 0.9}]
     rect nsd [expr {$xd - 0.4}] [expr {$yw - 1.1}] [expr {$xs + 0.4}] [expr {$yw - 0.1}]
     rect nsc [expr {$xd - 0.2}] [expr {$yw - 0.9}] [expr {$xs + 0.2}] [expr {$yw - 0.3}]
     rect metal2 [expr {$xs - 0.15}] [expr {$yw - 0.8}] [expr {$xs + 0.15}] [expr {$y0}]
@@ -300,7 +305,7 @@ set x_baseband $x
 # baseband stage
 set x [mos MTP nmos 9 1 24 $x SP IB VSS]
 set x [mos MINP nmos 5 0.4 32 $x BBN BGP SP]
-set x [resistor RDEG 1 0.45 $x SP SN]
+set x [resistor RDEG 1.11 0.5 $x SP SN]
 set x [mos MINN nmos 5 0.4 32 $x BBP BGN SN]
 set x [mos MTN nmos 9 1 24 $x SN IB VSS]
 set x [resistor RLBP 1 1.6 $x VDD BBP]
@@ -312,7 +317,8 @@ set x 4.0
 set x [mim CVB 36.5 $x VBIAS VSS]
 set x [mim CBYP 45 $x GN VSS]
 set x [mim C2 44.7 $x GP RFIN]
-set x [mim CL 86.8 $x MOP MON]
+set x [mim CL1 61.4 $x MOP MON]
+set x [mim CL2 61.4 $x MOP MON]
 set x [expr {max($x, $x_notch)}]
 foreach {unit net low} {
     CCP1 BGP LPP  CCN1 BGN LPN  CCN2 BGN LPN  CCP2 BGP LPP
@@ -339,7 +345,7 @@ for {set i 0} {$i < [llength $sorted]} {incr i} {
     for {set j [expr {$i + 1}]} {$j < [llength $sorted]} {incr j} {
         lassign [lindex $sorted $j] xb yb0 yb1 netb
         if {$xb - $xa >= 0.61} break
-        if {$neta ne $netb && $yb0 < $ya1 + 0.61 && $ya0 < $yb1 + 0.61} {
+        if {($neta ne $netb || $xb != $xa) && $yb0 < $ya1 + 0.61 && $ya0 < $yb1 + 0.61} {
             puts stderr "drops of $neta and $netb clash at x $xa $xb, y $ya0-$ya1 and $yb0-$yb1"
         }
     }

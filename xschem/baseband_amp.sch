@@ -35,10 +35,10 @@ C {lab_pin.sym} 880 0 0 0 {name=l_MTN_G lab=IB}
 C {lab_pin.sym} 920 30 0 0 {name=l_MTN_S lab=VSS}
 C {lab_pin.sym} 920 0 0 0 {name=l_MTN_B lab=VSS}
 T {matches MTP} 940 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RDEG w=1u l=0.45u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RDEG w=1.11u l=0.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l_RDEG_P lab=SP}
 C {lab_pin.sym} 1200 30 0 0 {name=l_RDEG_M lab=SN}
-T {185 ohm between the sources, no dc} 1240 -50 0 0 0.2 0.2 {}
+T {185 ohm between the sources, no dc. 1.11u x 0.5u keeps the resistance of 1u x 0.45u at the 0.5u minimum length} 1240 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=RLP w=1u l=1.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -30 0 0 {name=l_RLP_P lab=VDD}
 C {lab_pin.sym} 1500 30 0 0 {name=l_RLP_M lab=BBP}

@@ -80,10 +80,13 @@ C {sg13g2_pr/rppd.sym} 900 300 0 0 {name=RLN w=4u l=7.12u model=rppd body=VSS sp
 C {lab_pin.sym} 900 270 0 0 {name=l_RLN_P lab=VDD}
 C {lab_pin.sym} 900 330 0 0 {name=l_RLN_M lab=OUTN}
 T {matches RLP} 940 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=CL model=cap_cmim w=86.8u l=86.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 270 0 0 {name=l_CL_P lab=OUTP}
-C {lab_pin.sym} 1200 330 0 0 {name=l_CL_M lab=OUTN}
-T {11.3 pF across the loads, first pole near 15 MHz} 1240 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=CL1 model=cap_cmim w=61.4u l=61.4u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 270 0 0 {name=l_CL1_P lab=OUTP}
+C {lab_pin.sym} 1200 330 0 0 {name=l_CL1_M lab=OUTN}
+C {sg13g2_pr/cap_cmim.sym} 1260 300 0 0 {name=CL2 model=cap_cmim w=61.4u l=61.4u m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 270 0 0 {name=l_CL2_P lab=OUTP}
+C {lab_pin.sym} 1260 330 0 0 {name=l_CL2_M lab=OUTN}
+T {11.3 pF across the loads in two units under the 5625 um2 MIM limit, first pole near 15 MHz} 1240 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 300 0 0 {name=C2 model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 270 0 0 {name=l_C2_P lab=GP}
 C {lab_pin.sym} 1500 330 0 0 {name=l_C2_M lab=RFIN}
