@@ -45,10 +45,12 @@ The channel's estimated wire loads left its schematic, since ideal capacitors fa
 
 | Corner | Frozen gain, extracted (dB) |
 |---|---|
-| typ | 19.47 |
+| typ | 19.47 (schematic 19.59) |
 | slow_hot | 18.80 |
 | fast_cold | 19.96 |
 
 The row's limit is 16.6 dB, the channel's share of the gain budget without the 2/pi of switching.
 
 The fault was run once with `signoff run signoff/channel.toml --only faults`. The gain row failed by its figure, from -8.74 dB (slow_hot) to -5.45 dB, against 16.6 dB.
+
+On the whole front end with both channels extracted, `notch` gives no value because its deck reads device parameters, and the first operating point of `rx_nf` at typ does not converge, so its measurement refuses the run. Both stand in `signoff/pending`.
