@@ -11,13 +11,15 @@ load channel -silent
 snap internal
 box 0 0 0 0
 
-# row heights
+# row heights, relative to the row's own centre line at row_y
+set row_y 0.0
+set lower_row -13.0
+set ring_y0 [expr {$lower_row - 8.4}]
 set stripe_y -0.095
 set drain_bus 5.8
 set source_bus -5.8
 set ntap_y0 -4.6
 set ntap_y1 -3.6
-set ring_y0 -8.4
 set trunk_y0 7.4
 set trunk_pitch 0.8
 set cap_y0 40.0
@@ -39,6 +41,10 @@ foreach net $trunk_nets {
 }
 set drops {}
 
+# LOP and LON change tracks once at twist_x, so each line lies beside DN for
+# half its length and beside MOP for the other half
+set twist_x 1e9
+
 proc rect {layer x0 y0 x1 y1} {
     box ${x0}um ${y0}um ${x1}um ${y1}um
     paint $layer
@@ -53,14 +59,22 @@ proc via_stack {x y from to {half 0.2}} {
 
 # Metal4 from (x, y) on a Metal3 pad to the trunk of net
 proc drop {net x y} {
-    global trunk_y trunk_x0 trunk_x1 drops
-    set yt $trunk_y($net)
+    global trunk_x0 trunk_x1 drops
+    set yt [track $net $x]
     via_stack $x $y 3 4
     rect metal4 [expr {$x - 0.2}] [expr {min($y, $yt) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $yt) + 0.2}]
     via_stack $x $yt 3 4
     set trunk_x0($net) [expr {min($trunk_x0($net), $x)}]
     set trunk_x1($net) [expr {max($trunk_x1($net), $x)}]
     lappend drops [list $x [expr {min($y, $yt)}] [expr {max($y, $yt)}] $net]
+}
+
+proc track {net x} {
+    global trunk_y twist_x
+    if {$x > $twist_x && $net in {LOP LON}} {
+        set net [expr {$net eq "LOP" ? "LON" : "LOP"}]
+    }
+    return $trunk_y($net)
 }
 
 # Place a generated cell so that its own origin lands at (x, y)
@@ -82,15 +96,20 @@ proc place {name x y generator args} {
 # sources down to another, and the gates are joined by a Metal1 bar on their top contacts.
 # Returns the x just right of the device.
 proc mos {name type w l nf x drain gate source {well ""}} {
-    global stripe_y drain_bus source_bus ntap_y0 ntap_y1
+    global row_y
+    set stripe_y [expr {$row_y + $::stripe_y}]
+    set drain_bus [expr {$row_y + $::drain_bus}]
+    set source_bus [expr {$row_y + $::source_bus}]
+    set ntap_y0 [expr {$row_y + $::ntap_y0}]
+    set ntap_y1 [expr {$row_y + $::ntap_y1}]
     set pitch [expr {$l + 0.38}]
     if {$type eq "pmos"} {
         set x [expr {$x + 1.5}]
     }
     set x0 [expr {$x + $nf * $pitch / 2.0}]
-    place $name $x0 0 sg13_lv_$type w $w l $l nf $nf guard 0 topc 1 botc 0 viagate 0 \
+    place $name $x0 $row_y sg13_lv_$type w $w l $l nf $nf guard 0 topc 1 botc 0 viagate 0 \
         viasrc 100 viadrn 100
-    set top [expr {$w / 2.0 - 0.095}]
+    set top [expr {$row_y + $w / 2.0 - 0.095}]
     set right [expr {$x + $nf * $pitch}]
 
     # gate bar and its via stack left of the device
@@ -129,36 +148,60 @@ proc mos {name type w l nf x drain gate source {well ""}} {
 
 # rppd standing up, its left edge at x: R1 on top, R2 below
 proc resistor {name w l x top bottom} {
+    global row_y
     set xc [expr {$x + $w / 2.0 + 0.2}]
-    place $name $xc 0 rppd w $w l $l guard 0 bar 0
-    set y1 [expr {$l / 2.0 + 0.28}]
+    place $name $xc $row_y rppd w $w l $l guard 0 bar 0
+    set y1 [expr {$row_y + $l / 2.0 + 0.28}]
+    set y2 [expr {$row_y - $l / 2.0 - 0.28}]
     via_stack $xc $y1 2 3 0.15
+    # Metal2 pads large enough for the minimum area on narrow heads
+    rect metal2 [expr {$xc - 0.2}] [expr {$y1 - 0.2}] [expr {$xc + 0.2}] [expr {$y1 + 0.2}]
+    rect metal2 [expr {$xc - 0.2}] [expr {$y2 - 0.2}] [expr {$xc + 0.2}] [expr {$y2 + 0.2}]
     drop $top $xc $y1
     set xr [expr {$x + $w + 1.4}]
-    rect via2 [expr {$xc - 0.15}] [expr {-$y1 - 0.15}] [expr {$xc + 0.15}] [expr {-$y1 + 0.15}]
-    rect metal3 [expr {$xc - 0.2}] [expr {-$y1 - 0.2}] [expr {$xr + 0.2}] [expr {-$y1 + 0.2}]
-    drop $bottom $xr [expr {-$y1}]
+    rect via2 [expr {$xc - 0.15}] [expr {$y2 - 0.15}] [expr {$xc + 0.15}] [expr {$y2 + 0.15}]
+    rect metal3 [expr {$xc - 0.2}] [expr {$y2 - 0.2}] [expr {$xr + 0.2}] [expr {$y2 + 0.2}]
+    drop $bottom $xr $y2
     return [expr {$xr + 2.5}]
 }
 
-# Nearest x to a wanted one where a Metal4 drop of net from y down to its trunk passes
-# clear of every drop already drawn
+# True when a Metal4 drop at x from y0 to y1 passes clear of every drop already drawn
+proc clear {x y0 y1} {
+    foreach found $::drops {
+        lassign $found xo low high other
+        if {abs($xo - $x) < 0.9 && $low < $y1 + 0.7 && $y0 < $high + 0.7} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Nearest x to a wanted one where a Metal4 drop of net from y down to its trunk is clear
 proc free_x {x net y} {
-    global drops trunk_y
-    set low $trunk_y($net)
+    set low $::trunk_y($net)
     for {set step 0} {$step < 400} {incr step} {
         set candidate [expr {$x + (($step % 2) ? 1 : -1) * ($step / 2) * 0.1}]
-        set clear 1
-        foreach found $drops {
-            lassign $found xo y0 y1 other
-            if {abs($xo - $candidate) < 0.9 && $y0 < $y + 0.7 && $low < $y1 + 0.7} {
-                set clear 0
+        if {[clear $candidate $low $y]} {return $candidate}
+    }
+    error "no free drop for $net near $x"
+}
+
+# First x from a wanted one at which every drop of a device (offsets from x) is clear,
+# taking each drop up to the top trunk
+proc clear_spot {x offsets y} {
+    set top $::trunk_y(BBN)
+    for {set step 0} {$step < 400} {incr step} {
+        set candidate [expr {$x + $step * 0.1}]
+        set ok 1
+        foreach offset $offsets {
+            if {![clear [expr {$candidate + $offset}] $y $top]} {
+                set ok 0
                 break
             }
         }
-        if {$clear} {return $candidate}
+        if {$ok} {return $candidate}
     }
-    error "no free drop for $net near $x"
+    error "no clear spot near $x"
 }
 
 # cap_cmim with its left edge at x. Both plates leave downwards: the bottom plate (Metal5)
@@ -264,18 +307,37 @@ set x [resistor RREP 1 12.2 $x REPS VSS]
 set x [resistor RBP 2 4.5 $x VBIAS GP]
 set x [resistor RBN 2 4.5 $x VBIAS GN]
 
-# split tail, Gm pair, quad and loads
-set x [mos MTAILP nmos 5 0.5 64 $x TAILP IB VSS]
-set x [resistor RSD 8 0.8 $x TAILP TAILN]
-set x [mos MTAILN nmos 5 0.5 64 $x TAILN IB VSS]
-set x [mos MGP nmos 8 0.13 40 $x DP GP TAILP]
-set x [mos MGN nmos 8 0.13 40 $x DN GN TAILN]
-set x [mos MQ1 nmos 2.5 0.13 16 $x MON LOP DP]
-set x [mos MQ2 nmos 2.5 0.13 16 $x MOP LON DP]
-set x [mos MQ3 nmos 2.5 0.13 16 $x MOP LOP DN]
-set x [mos MQ4 nmos 2.5 0.13 16 $x MON LON DN]
-set x [resistor RLP 4 7.12 $x VDD MOP]
-set x [resistor RLN 4 7.12 $x VDD MON]
+# Gm pair in common centroid, A B B A in 20-finger groups with a dummy at each end
+set x [mos DGM1 nmos 8 0.13 2 $x VSS VSS VSS]
+set x_pair $x
+foreach {name drain gate source} {
+    MGP1 DP GP TAILP  MGN1 DN GN TAILN  MGN2 DN GN TAILN  MGP2 DP GP TAILP
+} {
+    set x [mos $name nmos 8 0.13 20 $x $drain $gate $source]
+}
+set pair_centre [expr {($x_pair + $x - 2.5) / 2.0}]
+set x [mos DGM2 nmos 8 0.13 2 $x VSS VSS VSS]
+
+# quad in 8-finger groups, mirrored about its centre, where LOP and LON swap tracks
+array set quad {
+    MQ1 {MON LOP DP}
+    MQ2 {MOP LON DP}
+    MQ3 {MOP LOP DN}
+    MQ4 {MON LON DN}
+}
+foreach name {MQ1 MQ2 MQ3 MQ4 MQ4 MQ3 MQ2 MQ1} side {A A A A B B B B} {
+    if {$side eq "B" && $twist_x > 1e8} {
+        set twist_x [free_x [expr {$x - 1.6}] LOP $trunk_y(LON)]
+        lappend drops [list $twist_x $trunk_y(LOP) $trunk_y(LON) LOP]
+    }
+    set x [mos $name$side nmos 2.5 0.13 8 $x {*}$quad($name)]
+}
+
+# loads in alternating segments, each half the width of its resistor
+foreach name {RLP1 RLN1 RLP2 RLN2} net {MOP MON MOP MON} {
+    set x [resistor $name 2 7.12 $x VDD $net]
+}
+set load_centre [expr {($x - 2.5 + $x_pair) / 2.0}]
 set x_notch $x
 
 # notch: enable inverters, series and test gates, settle switches
@@ -302,15 +364,38 @@ set x [triode_column MTC $x {dummy replica replica {triode BGP} replica dummy}]
 set x [triode_column MTD $x {dummy replica {triode BGN} replica replica dummy}]
 set x_baseband $x
 
-# baseband stage
+# baseband stage: tails outside, pair interdigitated about RDEG with a dummy at each end
 set x [mos MTP nmos 9 1 24 $x SP IB VSS]
-set x [mos MINP nmos 5 0.4 32 $x BBN BGP SP]
+set x [mos DBB1 nmos 5 0.4 2 $x VSS VSS VSS]
+foreach {name drain gate source} {
+    MINP1 BBN BGP SP  MINN1 BBP BGN SN  MINP2 BBN BGP SP  MINN2 BBP BGN SN
+} {
+    set x [mos $name nmos 5 0.4 8 $x $drain $gate $source]
+}
 set x [resistor RDEG 1.11 0.5 $x SP SN]
-set x [mos MINN nmos 5 0.4 32 $x BBP BGN SN]
+foreach {name drain gate source} {
+    MINN3 BBP BGN SN  MINP3 BBN BGP SP  MINN4 BBP BGN SN  MINP4 BBN BGP SP
+} {
+    set x [mos $name nmos 5 0.4 8 $x $drain $gate $source]
+}
+set x [mos DBB2 nmos 5 0.4 2 $x VSS VSS VSS]
 set x [mos MTN nmos 9 1 24 $x SN IB VSS]
-set x [resistor RLBP 1 1.6 $x VDD BBP]
-set x [resistor RLBN 1 1.6 $x VDD BBN]
+foreach name {RLBP1 RLBN1 RLBP2 RLBN2} net {BBP BBN BBP BBN} {
+    set x [resistor $name 0.5 1.6 $x VDD $net]
+}
 set row_end $x
+
+# split tail beneath the Gm pair, RSD between its halves. Each device moves right until
+# its drops clear those of the row above, which they pass on their way up.
+set row_y $lower_row
+set tail_width [expr {64 * 0.88}]
+set x [expr {$pair_centre - $tail_width - 6.4}]
+set x [clear_spot $x [list -0.7 0 [expr {$tail_width + 0.8}]] [expr {$row_y - 5.8}]]
+set x [mos MTAILP nmos 5 0.5 64 $x TAILP IB VSS]
+set x [clear_spot $x {4.2 9.4} [expr {$row_y - 1.0}]]
+set x [resistor RSD 8 0.8 $x TAILP TAILN]
+set x [clear_spot $x [list -0.7 0 [expr {$tail_width + 0.8}]] [expr {$row_y - 5.8}]]
+set x [mos MTAILN nmos 5 0.5 64 $x TAILN IB VSS]
 
 # capacitors above the trunks, mixer side first
 set x 4.0
@@ -334,9 +419,30 @@ foreach net $trunk_nets {
         puts stderr "net $net has no drop"
         continue
     }
+    if {$net in {LOP LON}} continue
     set y $trunk_y($net)
     rect metal3 [expr {$trunk_x0($net) - 0.2}] [expr {$y - 0.2}] [expr {$trunk_x1($net) + 0.2}] [expr {$y + 0.2}]
 }
+
+# LO pair over the same span, LOP jumping tracks on Metal4 and LON passing under it on Metal2
+set lo_x0 [expr {min($trunk_x0(LOP), $trunk_x0(LON)) - 0.2}]
+set lo_x1 [expr {max($trunk_x1(LOP), $trunk_x1(LON)) + 0.2}]
+set trunk_x0(LOP) [set trunk_x0(LON) [expr {$lo_x0 + 0.2}]]
+set low $trunk_y(LOP)
+set high $trunk_y(LON)
+rect metal3 $lo_x0 [expr {$low - 0.2}] [expr {$twist_x + 0.2}] [expr {$low + 0.2}]
+via_stack $twist_x $low 3 4
+rect metal4 [expr {$twist_x - 0.2}] [expr {$low - 0.2}] [expr {$twist_x + 0.2}] [expr {$high + 0.2}]
+via_stack $twist_x $high 3 4
+rect metal3 [expr {$twist_x - 0.2}] [expr {$high - 0.2}] $lo_x1 [expr {$high + 0.2}]
+set under0 [expr {$twist_x - 1.0}]
+set under1 [expr {$twist_x + 1.0}]
+rect metal3 $lo_x0 [expr {$high - 0.2}] [expr {$under0 + 0.2}] [expr {$high + 0.2}]
+via_stack $under0 $high 2 3
+rect metal2 [expr {$under0 - 0.2}] [expr {$high - 0.2}] [expr {$under1 + 0.2}] [expr {$high + 0.2}]
+rect metal2 [expr {$under1 - 0.2}] [expr {$low - 0.2}] [expr {$under1 + 0.2}] [expr {$high + 0.2}]
+via_stack $under1 $low 2 3
+rect metal3 [expr {$under1 - 0.2}] [expr {$low - 0.2}] $lo_x1 [expr {$low + 0.2}]
 
 # Metal4 drops that come too close would short two nets
 set sorted [lsort -real -index 0 $drops]
@@ -351,10 +457,13 @@ for {set i 0} {$i < [llength $sorted]} {incr i} {
     }
 }
 
-# substrate ring, tied to VSS at its lower left corner
+# substrate ring, tied to VSS at its lower left corner, and a tap strip between the rows
+# that keeps the upper row within the latch-up distance of a tie
 set ring_x0 0.0
 set ring_y1 [expr {$cap_top + 3.0}]
+set strip_y [expr {$lower_row + 4.4}]
 foreach {x0 y0 x1 y1} [list \
+        $ring_x0 [expr {$strip_y - 0.4}] $cell_x1 [expr {$strip_y + 0.4}] \
         $ring_x0 $ring_y0 $cell_x1 [expr {$ring_y0 + 0.8}] \
         $ring_x0 [expr {$ring_y1 - 0.8}] $cell_x1 $ring_y1 \
         $ring_x0 $ring_y0 [expr {$ring_x0 + 0.8}] $ring_y1 \
