@@ -337,7 +337,6 @@ foreach name {MQ1 MQ2 MQ3 MQ4 MQ4 MQ3 MQ2 MQ1} side {A A A A B B B B} {
 foreach name {RLP1 RLN1 RLP2 RLN2} net {MOP MON MOP MON} {
     set x [resistor $name 2 7.12 $x VDD $net]
 }
-set load_centre [expr {($x - 2.5 + $x_pair) / 2.0}]
 set x_notch $x
 
 # notch: enable inverters, series and test gates, settle switches
