@@ -10,7 +10,7 @@ import numpy as np
 from karif import loop, noise, notch, psrr, quadrature, sparam, startup, supply, tone
 from karif.errors import MeasurementError
 from karif.report import emit
-from karif.settle import check_common_mode
+from karif.settle import check_common_mode, check_differential_dc
 from karif.wavefile import read_table
 
 LO_HZ = 2.44e9
@@ -41,6 +41,12 @@ def rx_tran(table):
     pairs = {channel: (table[f"gate_{channel}_p"], table[f"gate_{channel}_n"]) for channel in ("i", "q")}
     check_common_mode(time, pairs, table["vcm"], start, stop)
 
+    # The stored-tone check reads the baseband gates, not the outputs, because the
+    # baseband stage's own mismatch offset reaches 10% of the output tone in some samples.
+    dc_share = {}
+    for channel, (positive, negative) in pairs.items():
+        dc_share[channel] = check_differential_dc(time, positive - negative, BASEBAND_HZ, start, stop)
+
     pin = tone.phasor(time, table["v(rf_in)"], RF_HZ, start, stop)
     if abs(pin) == 0:
         raise MeasurementError("no RF tone at the pin")
@@ -52,6 +58,8 @@ def rx_tran(table):
         "gain_i_db": gain_i,
         "gain_q_db": gain_q,
         "irr_db": quadrature.image_rejection_db(phasor_i, phasor_q),
+        "gate_dc_share_i": dc_share["i"],
+        "gate_dc_share_q": dc_share["q"],
         "power_mw": supply.power_mw(time, [(table["v(vdd)"], table["idd"]), (table["v(vddd)"], table["iddd"])], start, stop),
     }
 

@@ -28,17 +28,21 @@ def write_table(path, scale, columns):
     return read_table(path)
 
 
-def tran_table(tmp_path, gain_i=20.0, gain_q=20.0, q_lead_deg=90.0, gate_offset=0.0, idd=10e-3):
+def tran_table(tmp_path, gain_i=20.0, gain_q=20.0, q_lead_deg=90.0, gate_offset=0.0, gate_dc_i=0.0, gate_dc_q=0.0, idd=10e-3):
+    """Gates carry a tenth of the output tone, split evenly, with a differential dc of gate_dc volts."""
     time = np.linspace(0, 1.6e-6, 200_001)
     pin = 3e-3 * np.cos(2 * np.pi * figures.RF_HZ * time)
     baseband_i = gain_i * 3e-3 * np.cos(2 * np.pi * 1e6 * time + 0.4)
     baseband_q = gain_q * 3e-3 * np.cos(2 * np.pi * 1e6 * time + 0.4 + np.radians(q_lead_deg))
     vcm = np.full_like(time, 0.8)
+    gate_i = (baseband_i / 10 + gate_dc_i) / 2
+    gate_q = (baseband_q / 10 + gate_dc_q) / 2
     return write_table(tmp_path / "rx_tran.txt", ("time", time), {
         "v(rf_in)": pin, "bb_i": baseband_i, "bb_q": baseband_q,
         "v(vdd)": np.full_like(time, 1.2), "idd": np.full_like(time, idd),
         "v(vddd)": np.full_like(time, 1.2), "iddd": np.full_like(time, 0.1e-3),
-        "vcm": vcm, "gate_i_p": vcm + gate_offset, "gate_i_n": vcm + gate_offset, "gate_q_p": vcm + 0.02, "gate_q_n": vcm - 0.02,
+        "vcm": vcm, "gate_i_p": vcm + gate_offset + gate_i, "gate_i_n": vcm + gate_offset - gate_i,
+        "gate_q_p": vcm + gate_q, "gate_q_n": vcm - gate_q,
     })
 
 
@@ -57,6 +61,19 @@ def test_rx_tran_takes_the_worse_channel_either_way(tmp_path):
 
 def test_rx_tran_swapped_quadrature_reads_negative(tmp_path):
     assert figures.rx_tran(tran_table(tmp_path, q_lead_deg=-90.0))["irr_db"] < -25
+
+
+def test_rx_tran_reads_the_held_gate_dc(tmp_path):
+    # the gate tone is 6 mV, so 0.18 mV of dc is a 3% share
+    result = figures.rx_tran(tran_table(tmp_path, gate_dc_i=0.18e-3, gate_dc_q=-0.18e-3))
+    assert result["gate_dc_share_i"] == pytest.approx(0.03, abs=1e-3)
+    assert result["gate_dc_share_q"] == pytest.approx(-0.03, abs=1e-3)
+
+
+@pytest.mark.parametrize("dc_i, dc_q", [(0.6e-3, 0.0), (0.0, -0.6e-3)])
+def test_rx_tran_refuses_a_tone_stored_at_the_release(tmp_path, dc_i, dc_q):
+    with pytest.raises(MeasurementError, match="stored at the settle release"):
+        figures.rx_tran(tran_table(tmp_path, gate_dc_i=dc_i, gate_dc_q=dc_q))
 
 
 def test_rx_tran_refuses_unsettled_baseband_gates(tmp_path):
