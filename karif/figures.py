@@ -53,11 +53,14 @@ def rx_tran(table):
     phasor_i = tone.phasor(time, table["bb_i"], BASEBAND_HZ, start, stop)
     phasor_q = tone.phasor(time, table["bb_q"], BASEBAND_HZ, start, stop)
     gain_i, gain_q = db(phasor_i / pin), db(phasor_q / pin)
+    phase_error, gain_error = quadrature.error_split(phasor_i, phasor_q)
     return {
         "gain_db": min(gain_i, gain_q),
         "gain_i_db": gain_i,
         "gain_q_db": gain_q,
         "irr_db": quadrature.image_rejection_db(phasor_i, phasor_q),
+        "quadrature_phase_deg": phase_error,
+        "quadrature_gain_db": gain_error,
         "gate_dc_share_i": dc_share["i"],
         "gate_dc_share_q": dc_share["q"],
         "power_mw": supply.power_mw(time, [(table["v(vdd)"], table["idd"]), (table["v(vddd)"], table["iddd"])], start, stop),

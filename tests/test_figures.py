@@ -63,6 +63,15 @@ def test_rx_tran_swapped_quadrature_reads_negative(tmp_path):
     assert figures.rx_tran(tran_table(tmp_path, q_lead_deg=-90.0))["irr_db"] < -25
 
 
+def test_rx_tran_splits_the_quadrature_error(tmp_path):
+    result = figures.rx_tran(tran_table(tmp_path, gain_i=20.0, gain_q=18.0, q_lead_deg=93.0))
+    assert result["quadrature_phase_deg"] == pytest.approx(3.0, abs=0.01)
+    assert result["quadrature_gain_db"] == pytest.approx(20 * math.log10(18 / 20), abs=0.01)
+    result = figures.rx_tran(tran_table(tmp_path, gain_i=18.0, gain_q=20.0, q_lead_deg=87.0))
+    assert result["quadrature_phase_deg"] == pytest.approx(-3.0, abs=0.01)
+    assert result["quadrature_gain_db"] == pytest.approx(20 * math.log10(20 / 18), abs=0.01)
+
+
 def test_rx_tran_reads_the_held_gate_dc(tmp_path):
     # the gate tone is 6 mV, so 0.18 mV of dc is a 3% share
     result = figures.rx_tran(tran_table(tmp_path, gate_dc_i=0.18e-3, gate_dc_q=-0.18e-3))
