@@ -31,6 +31,10 @@ rtbn tbsrc tbn 50
 cbbp bbp 0 1p
 cbbn bbn 0 1p
 
+* ac probes: a differential current into the baseband gates, and a current into NG
+iinject xch.bgn xch.bgp dc 0 ac 0
+ireplica 0 ng dc 0 ac 0
+
 xch rfin lop lon tbp tbn en_rx en_test settle ng ib bbp bbn vcm vdd vss channel
 
 .control
@@ -39,9 +43,30 @@ set wr_vecnames
 
 * state 1, LOP high
 op
-let replica_vov = v(vcm) - v(ng) - abs(@n.xch.xnotch.xmrep1.nsg13_lv_pmos[vth])
-let triode_ron_mohm = 1e-6/@n.xch.xnotch.xmtrp.nsg13_lv_pmos[gds]
-print replica_vov triode_ron_mohm
+let replica_vsg_mv = (v(vcm) - v(ng)) * 1000
+print replica_vsg_mv
+
+* The notch resistance is the real part of each gate's admittance. At 100 Hz the
+* coupling cap adds well under 1e-3 of it, and the figure holds after extraction,
+* where device parameters are renumbered.
+alter vrf acmag=0
+alter iinject acmag=1
+ac lin 1 100 100
+let notch_ron_mohm = 1e-6 / real(2 / (v(xch.bgp) - v(xch.bgn)))
+print notch_ron_mohm
+set ron_plot = $curplot
+
+* replica gm from its own diode impedance; overdrive as 2 I/gm of the six units
+alter iinject acmag=0
+alter ireplica acmag=1
+ac lin 1 100 100
+let replica_gm_us = real(1 / (v(ng) - v(vcm))) * 1e6
+let replica_vov_mv = 2 * 0.26 / replica_gm_us * 1000
+let triode_over_replica = 6 / ({$ron_plot}.notch_ron_mohm * replica_gm_us)
+print replica_gm_us replica_vov_mv triode_over_replica
+
+alter ireplica acmag=0
+alter vrf acmag=1
 ac dec 50 100 100e6
 let h = (v(bbp)-v(bbn))/(v(xch.mop)-v(xch.mon))
 let hre = real(h)
