@@ -2,42 +2,17 @@ bias VCM follower loop gain
 
 .options method=gear reltol=1e-4
 
-vsupply vdd 0 {vdd}
+.include ../spice/karif_rx.spice
 
-* reference current through a real source
-iref 0 iref 20u
-rreference_source iref 0 10meg
+* The loop is opened inside the whole front end, so VCM carries both channels' notch
+* replicas, triode devices, settle switches and wells, and the bias lines carry the
+* LNA and mixer references, exactly as built. The quad is frozen and settle is open.
+vvdd vdd 0 {vdd}
+vrf rf_src 0 0
+rrf rf_src rf_in 50
 
-xdut iref ib_lna ib_chi ib_chq vcm vdd 0 bias
-
-* consumer diodes
-xlna_replica ib_lna ib_lna 0 0 sg13_lv_nmos w=3.5u l=0.13u ng=1
-xmixer_reference_i ib_chi ib_chi 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
-xmixer_reference_q ib_chq ib_chq 0 0 sg13_lv_nmos w=8u l=0.5u ng=2
-
-* what each channel puts on VCM
-.subckt notch_load vcm ng gate_p gate_n vdd
-xreplica1 ng ng vcm vcm sg13_lv_pmos w=0.4u l=21.3u ng=1
-xreplica2 ng ng vcm vcm sg13_lv_pmos w=0.4u l=21.3u ng=1
-xreplica3 ng ng vcm vcm sg13_lv_pmos w=0.4u l=21.3u ng=1
-xreplica4 ng ng vcm vcm sg13_lv_pmos w=0.4u l=21.3u ng=1
-xreplica5 ng ng vcm vcm sg13_lv_pmos w=0.4u l=21.3u ng=1
-xreplica6 ng ng vcm vcm sg13_lv_pmos w=0.4u l=21.3u ng=1
-xtriode_p gate_p ng vcm vcm sg13_lv_pmos w=0.4u l=21.3u ng=1
-xtriode_n gate_n ng vcm vcm sg13_lv_pmos w=0.4u l=21.3u ng=1
-* settle switches open
-xsettle_p gate_p vdd vcm vcm sg13_lv_pmos w=4u l=0.13u ng=1
-xsettle_n gate_n vdd vcm vcm sg13_lv_pmos w=4u l=0.13u ng=1
-* coupling caps to the mixer output
-ccouple_p gate_p 0 15p
-ccouple_n gate_n 0 15p
-.ends
-xnotch_i vcm ng_i gate_ip gate_in vdd notch_load
-xnotch_q vcm ng_q gate_qp gate_qn vdd notch_load
-
-* notch replicas, 0.26 uA each out of NG
-inotch_i ng_i 0 0.26u
-inotch_q ng_q 0 0.26u
+.include frontend_pins.spice
+.include frontend_frozen.spice
 
 * Middlebrook double injection at the MF2 gate
 * FB and the MF2 gate are one node in the cell, so the series source in the gate
@@ -46,33 +21,33 @@ inotch_q ng_q 0 0.26u
 * series source and copy b does not; the difference of their currents is drawn
 * from FB and VCM, and it cancels at dc. Copy b's gate current is the current
 * into the MF2 gate under current injection.
-efollow_gate_a gate_a_copy 0 xdut.fb 0 1
+efollow_gate_a gate_a_copy 0 xdut.xbias.fb 0 1
 vgate_a gate_a_copy gate_a_sense 0
 vseries gate_a gate_a_sense dc 0 ac 0
-efollow_drain_a drain_a_copy 0 vcm 0 1
+efollow_drain_a drain_a_copy 0 xdut.vcm 0 1
 vdrain_a drain_a_copy drain_a 0
 xpass_a drain_a gate_a vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 
-efollow_gate_b gate_b_copy 0 xdut.fb 0 1
+efollow_gate_b gate_b_copy 0 xdut.xbias.fb 0 1
 vgate_b gate_b_copy gate_b 0
-efollow_drain_b drain_b_copy 0 vcm 0 1
+efollow_drain_b drain_b_copy 0 xdut.vcm 0 1
 vdrain_b drain_b_copy drain_b 0
 xpass_b drain_b gate_b vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 
-fgate_a xdut.fb 0 vgate_a 1
-fgate_b 0 xdut.fb vgate_b 1
-fdrain_a vcm 0 vdrain_a 1
-fdrain_b 0 vcm vdrain_b 1
+fgate_a xdut.xbias.fb 0 vgate_a 1
+fgate_b 0 xdut.xbias.fb vgate_b 1
+fdrain_a xdut.vcm 0 vdrain_a 1
+fdrain_b 0 xdut.vcm vdrain_b 1
 
-ishunt 0 xdut.fb dc 0 ac 0
+ishunt 0 xdut.xbias.fb dc 0 ac 0
 
 .control
 op
-print v(vcm) v(xdut.fb)
+print v(xdut.vcm) v(xdut.xbias.fb)
 
 * copies of MF2 against the cell
-let pass_current = @n.xdut.xmf2.nsg13_lv_pmos[ids]
-let pass_cap = @n.xdut.xmf2.nsg13_lv_pmos[cgg]
+let pass_current = @n.xdut.xbias.xmf2.nsg13_lv_pmos[ids]
+let pass_cap = @n.xdut.xbias.xmf2.nsg13_lv_pmos[cgg]
 let copy_error = abs(@n.xpass_a.nsg13_lv_pmos[ids] / pass_current - 1) + abs(@n.xpass_b.nsg13_lv_pmos[ids] / pass_current - 1)
 let copy_error = copy_error + abs(@n.xpass_a.nsg13_lv_pmos[cgg] / pass_cap - 1) + abs(@n.xpass_b.nsg13_lv_pmos[cgg] / pass_cap - 1)
 print copy_error
@@ -86,7 +61,7 @@ end
 * voltage injection
 alter vseries acmag=1
 ac dec 40 1k 10g
-let v_return = v(xdut.fb)
+let v_return = v(xdut.xbias.fb)
 let v_forward = v(gate_a)
 let t_voltage = -v_return / v_forward
 set voltage_plot = $curplot
