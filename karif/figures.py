@@ -102,15 +102,16 @@ def rx_nf(front_noise, front_gain, frozen, front_parts):
 
 def rx_psrr(states):
     """states: for each LO state, (rf table at 2.441 GHz, baseband table at 1 MHz, supply table at 1 MHz)."""
-    figures = []
+    figures, gains = [], []
     for rf, baseband, ripple in states:
         for channel in ("i", "q"):
             rf_gain = single(rf, f"gm_{channel}") / single(rf, "pin")
             frozen_gain = single(baseband, f"bb_{channel}") / single(baseband, f"gm_{channel}")
             figures.append(psrr.psrr_db(rf_gain, frozen_gain, single(ripple, f"bb_{channel}")))
+            gains.append(db(psrr.conversion_gain(rf_gain, frozen_gain)))
     if not figures:
         raise MeasurementError("no LO state given")
-    return {"psrr_db": min(figures)}
+    return {"psrr_db": min(figures), "frozen_conversion_gain_db": min(gains)}
 
 
 def notch_corner(tables):

@@ -153,8 +153,8 @@ def test_rx_nf_averages_states_in_either_order(tmp_path):
     assert one["nf_db"] == pytest.approx(10 * math.log10(1.5 + 2 * math.pi**2 / 8), abs=1e-6)
 
 
-def psrr_state(tmp_path, tag, supply_i, supply_q):
-    rf = write_table(tmp_path / f"rf{tag}.txt", ("frequency", [2.441e9]), {"gm_i": [10 + 0j], "gm_q": [10 + 0j], "pin": [1 + 0j]})
+def psrr_state(tmp_path, tag, supply_i, supply_q, rf_gain=10):
+    rf = write_table(tmp_path / f"rf{tag}.txt", ("frequency", [2.441e9]), {"gm_i": [rf_gain + 0j], "gm_q": [rf_gain + 0j], "pin": [1 + 0j]})
     baseband = write_table(tmp_path / f"bb{tag}.txt", ("frequency", [1e6]), {
         "bb_i": [4 + 0j], "bb_q": [4 + 0j], "gm_i": [1 + 0j], "gm_q": [1 + 0j]})
     ripple = write_table(tmp_path / f"s{tag}.txt", ("frequency", [1e6]), {"bb_i": [supply_i + 0j], "bb_q": [supply_q + 0j]})
@@ -168,6 +168,15 @@ def test_rx_psrr_worst_of_states_and_channels(tmp_path):
     expected = 20 * math.log10(80 / math.pi / 0.2)
     assert figures.rx_psrr([quiet, noisy])["psrr_db"] == pytest.approx(expected)
     assert figures.rx_psrr([noisy, quiet])["psrr_db"] == pytest.approx(expected)
+    assert figures.rx_psrr([noisy, quiet])["frozen_conversion_gain_db"] == pytest.approx(20 * math.log10(80 / math.pi))
+
+
+def test_rx_psrr_lower_frozen_gain_either_order(tmp_path):
+    strong = psrr_state(tmp_path, "a", 0.1, 0.1, rf_gain=10)
+    weak = psrr_state(tmp_path, "b", 0.1, 0.1, rf_gain=5)
+    expected = 20 * math.log10(40 / math.pi)
+    assert figures.rx_psrr([strong, weak])["frozen_conversion_gain_db"] == pytest.approx(expected)
+    assert figures.rx_psrr([weak, strong])["frozen_conversion_gain_db"] == pytest.approx(expected)
 
 
 def test_notch_corner_worst_state_either_order(tmp_path):
