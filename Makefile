@@ -36,3 +36,27 @@ rx_tran: netlists
 test: netlists
 	python3 -m pytest -q
 	signoff run signoff/karif.toml
+
+# Records outside CI. Each writes its run folders under OUT and prints its figures.
+OUT ?= build/records
+JOBS ?= 3
+CROSSINGS := slow_cold,fast_low_hot,slow_bcs_cold,slow_bcs_hot,fast_wcs_cold,fast_wcs_hot
+CROSSING_BENCHES := rx_s11 lo_startup lo_loop notch vcm_loop bias_startup rx_nf rx_tran
+
+.PHONY: twotone crossings irr_samples
+
+# two tones at -40 and -35 dBm each, and one tone at -35 dBm for the floor, all three at once
+twotone: netlists
+	signoff sim benches/twotone.toml twotone --corner typ --at tone_dbm=-40,-35 -j 2 --out $(OUT)/twotone_pair & pair=$$!; \
+	signoff sim benches/twotone.toml twotone --corner typ --at tone_dbm=-35 --at tones=1 -j 1 --out $(OUT)/twotone_single & single=$$!; \
+	wait $$pair; pair_status=$$?; wait $$single; test $$pair_status = 0 -a $$? = 0
+	python3 -m benches.twotone_summary $(OUT)/twotone_pair $(OUT)/twotone_single
+
+# Samples are left out here, so the notch and the image rejection run without mismatch.
+crossings: netlists
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(OUT)/crossings
+	signoff sim benches/crossings.toml headroom --corner $(CROSSINGS) --schematic -j $(JOBS) --out $(OUT)/crossings_headroom
+
+irr_samples: netlists
+	signoff sim signoff/karif.toml rx_tran --corner slow_hot,fast_cold --samples 8 -j $(JOBS) --out $(OUT)/irr_samples
+	python3 -m benches.irr_summary $(OUT)/irr_samples

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from karif import loop, noise, notch, psrr, quadrature, sparam, startup, supply, tone
+from karif import intermod, loop, noise, notch, psrr, quadrature, sparam, startup, supply, tone
 from karif.errors import MeasurementError
 from karif.report import emit
 from karif.settle import check_common_mode, check_differential_dc
@@ -17,6 +17,9 @@ LO_HZ = 2.44e9
 RF_HZ = 2.441e9
 BASEBAND_HZ = RF_HZ - LO_HZ
 WINDOW = (0.5e-6, 1.5e-6)
+TWOTONE_WINDOW = (0.5e-6, 5.5e-6)
+TWOTONE_RF_HZ = {"low": LO_HZ + 1.0e6, "high": LO_HZ + 1.2e6}
+TWOTONE_BASEBAND_HZ = {"low": 1.0e6, "high": 1.2e6, "im3_low": 0.8e6, "im3_high": 1.4e6}
 BAND = (2.40e9, 2.48e9)
 NOTCH_WINDOW_KHZ = (2.0, 11.0)
 
@@ -65,6 +68,45 @@ def rx_tran(table):
         "gate_dc_share_q": dc_share["q"],
         "power_mw": supply.power_mw(time, [(table["v(vdd)"], table["idd"]), (table["v(vddd)"], table["iddd"])], start, stop),
     }
+
+
+def twotone(table):
+    """Fundamentals, IM3 and IIP3 of a two-tone run, or the floor in the IM3 bins of a one-tone run.
+
+    Input levels are the pin voltage of each tone into 50 ohm, and output levels
+    are differential peak amplitudes in dBV, the worse channel of I and Q.
+    """
+    time = table["time"]
+    start, stop = TWOTONE_WINDOW
+    pairs = {channel: (table[f"gate_{channel}_p"], table[f"gate_{channel}_n"]) for channel in ("i", "q")}
+    check_common_mode(time, pairs, table["vcm"], start, stop)
+    for positive, negative in pairs.values():
+        check_differential_dc(time, positive - negative, TWOTONE_BASEBAND_HZ["low"], start, stop)
+
+    pin = intermod.amplitudes(time, table["v(rf_in)"], TWOTONE_RF_HZ, start, stop)
+    if pin["low"] == 0:
+        raise MeasurementError("no RF tone at the pin")
+    two_tones = pin["high"] > 0.1 * pin["low"]
+    if two_tones and abs(pin["high"] / pin["low"] - 1) > 0.05:
+        raise MeasurementError(f"the two tones differ by {db(pin['high'] / pin['low']):+.2f} dB at the pin")
+    input_dbm = intermod.power_dbm(pin["low"])
+
+    levels = {channel: intermod.amplitudes(time, table[f"bb_{channel}"], TWOTONE_BASEBAND_HZ, start, stop) for channel in ("i", "q")}
+    figures = {"input_dbm": input_dbm}
+    figures["fundamental_dbv"] = min(db(level["low"]) for level in levels.values())
+    figures["im3_low_dbv"] = max(db(level["im3_low"]) for level in levels.values())
+    figures["im3_high_dbv"] = max(db(level["im3_high"]) for level in levels.values())
+    if not two_tones:
+        figures["floor_below_fundamental_db"] = figures["fundamental_dbv"] - max(figures["im3_low_dbv"], figures["im3_high_dbv"])
+        return figures
+
+    intercepts = {}
+    for channel, level in levels.items():
+        intercepts[f"iip3_{channel}_low_dbm"] = intermod.iip3_dbm(intermod.power_dbm(pin["low"]), level["low"], level["im3_low"])
+        intercepts[f"iip3_{channel}_high_dbm"] = intermod.iip3_dbm(intermod.power_dbm(pin["high"]), level["high"], level["im3_high"])
+    figures["iip3_dbm"] = min(intercepts.values())
+    figures.update(intercepts)
+    return figures
 
 
 def rx_s11(tables):

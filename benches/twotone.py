@@ -1,0 +1,3 @@
+from karif.figures import main, twotone
+
+main(twotone, "twotone.txt")

@@ -53,6 +53,16 @@ The first command installs the two Python packages that the measurements and the
 
 The project needs ngspice, xschem, make, Python 3.11 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and the `signoff` command. `signoff` judges every row of the specification at every corner. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
+## Records outside CI
+
+Runs too long for CI are make targets, each with its own configuration beside the benches. They write their run folders under `OUT` (default `build/records`) and use `JOBS` cores (default 3).
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make twotone` | Whole-front-end transient at typ, tones 1.0 and 1.2 MHz above the LO at -40 and -35 dBm each, and one tone at -35 dBm for the floor, 5 us window | `doc/twotone.md` |
+| `make crossings` | Each block's shortest bench, rx_nf, rx_tran, bias_startup and the headroom bench at the crossings of the specification's ranges | `doc/crossings.md` |
+| `make irr_samples` | rx_tran with 8 mismatch samples at slow_hot and at fast_cold, then the worst image rejection | not run yet |
+
 ## Layout of the project
 
 | Folder | Holds |
