@@ -53,9 +53,14 @@ twotone: netlists
 	python3 -m benches.twotone_summary $(OUT)/twotone_pair $(OUT)/twotone_single
 
 # Samples are left out here, so the notch and the image rejection run without mismatch.
+# Rows set for typ alone (power) are judged at every crossing too and can miss, so the
+# headroom run goes ahead whatever the first run returns.
 crossings: netlists
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(OUT)/crossings
-	signoff sim benches/crossings.toml headroom --corner $(CROSSINGS) --schematic -j $(JOBS) --out $(OUT)/crossings_headroom
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(OUT)/crossings; \
+	benches_status=$$?; \
+	signoff sim benches/crossings.toml headroom --corner $(CROSSINGS) --schematic -j $(JOBS) --out $(OUT)/crossings_headroom; \
+	headroom_status=$$?; \
+	test $$benches_status = 0 && test $$headroom_status = 0
 
 irr_samples: netlists
 	signoff sim signoff/karif.toml rx_tran --corner slow_hot,fast_cold --samples 8 -j $(JOBS) --out $(OUT)/irr_samples

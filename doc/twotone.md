@@ -16,4 +16,4 @@ Run `make twotone` on this commit's circuit, three transients in parallel at rel
 
 The products rise 2.96 dB for each dB of input at 0.8 MHz and 2.97 dB at 1.4 MHz, and the IIP3 agrees within 0.03 dB between the two levels, so the products are third-order and not a floor. The one-tone run shows the floor of the simulation in the same bins at 51 dB below the two-tone products at -35 dBm, so the reltol of 1e-3 costs nothing here. The four intercepts (I and Q, low and high product) lie within 0.1 dB of each other.
 
-Referred to the available power instead of the pin voltage, the intercept is -16.9 dBm at both levels, which is the figure of an earlier run of the same circuit. Either way it clears the specification's -20 dBm by more than 3 dB at typ. Other corners were not run. The design review's cascade puts fast_cold about 2 dB below typ.
+Referred to the available power instead of the pin voltage, the intercept is -16.9 dBm at both levels. Either way it clears the specification's -20 dBm by more than 3 dB at typ. Other corners were not run. The hand cascade of the plan review puts fast_cold about 2 dB below typ, still about 1 dB clear, which the model row must confirm.
