@@ -7,16 +7,19 @@ from pathlib import Path
 
 import numpy as np
 
-from karif import loop, noise, notch, psrr, quadrature, sparam, startup, supply, tone
+from karif import intermod, loop, noise, notch, psrr, quadrature, sparam, startup, supply, tone
 from karif.errors import MeasurementError
 from karif.report import emit
-from karif.settle import check_common_mode
+from karif.settle import check_common_mode, check_differential_dc
 from karif.wavefile import read_table
 
 LO_HZ = 2.44e9
 RF_HZ = 2.441e9
 BASEBAND_HZ = RF_HZ - LO_HZ
 WINDOW = (0.5e-6, 1.5e-6)
+TWOTONE_WINDOW = (0.5e-6, 5.5e-6)
+TWOTONE_RF_HZ = {"low": LO_HZ + 1.0e6, "high": LO_HZ + 1.2e6}
+TWOTONE_BASEBAND_HZ = {"low": 1.0e6, "high": 1.2e6, "im3_low": 0.8e6, "im3_high": 1.4e6}
 BAND = (2.40e9, 2.48e9)
 NOTCH_WINDOW_KHZ = (2.0, 11.0)
 
@@ -41,19 +44,69 @@ def rx_tran(table):
     pairs = {channel: (table[f"gate_{channel}_p"], table[f"gate_{channel}_n"]) for channel in ("i", "q")}
     check_common_mode(time, pairs, table["vcm"], start, stop)
 
+    # The stored-tone check reads the baseband gates, not the outputs, because the
+    # baseband stage's own mismatch offset reaches 10% of the output tone in some samples.
+    dc_share = {}
+    for channel, (positive, negative) in pairs.items():
+        dc_share[channel] = check_differential_dc(time, positive - negative, BASEBAND_HZ, start, stop)
+
     pin = tone.phasor(time, table["v(rf_in)"], RF_HZ, start, stop)
     if abs(pin) == 0:
         raise MeasurementError("no RF tone at the pin")
     phasor_i = tone.phasor(time, table["bb_i"], BASEBAND_HZ, start, stop)
     phasor_q = tone.phasor(time, table["bb_q"], BASEBAND_HZ, start, stop)
     gain_i, gain_q = db(phasor_i / pin), db(phasor_q / pin)
+    phase_error, gain_error = quadrature.error_split(phasor_i, phasor_q)
     return {
         "gain_db": min(gain_i, gain_q),
         "gain_i_db": gain_i,
         "gain_q_db": gain_q,
         "irr_db": quadrature.image_rejection_db(phasor_i, phasor_q),
+        "quadrature_phase_deg": phase_error,
+        "quadrature_gain_db": gain_error,
+        "gate_dc_share_i": dc_share["i"],
+        "gate_dc_share_q": dc_share["q"],
         "power_mw": supply.power_mw(time, [(table["v(vdd)"], table["idd"]), (table["v(vddd)"], table["iddd"])], start, stop),
     }
+
+
+def twotone(table):
+    """Fundamentals, IM3 and IIP3 of a two-tone run, or the floor in the IM3 bins of a one-tone run.
+
+    Input levels are the pin voltage of each tone into 50 ohm, and output levels
+    are differential peak amplitudes in dBV, the worse channel of I and Q.
+    """
+    time = table["time"]
+    start, stop = TWOTONE_WINDOW
+    pairs = {channel: (table[f"gate_{channel}_p"], table[f"gate_{channel}_n"]) for channel in ("i", "q")}
+    check_common_mode(time, pairs, table["vcm"], start, stop)
+    for positive, negative in pairs.values():
+        check_differential_dc(time, positive - negative, TWOTONE_BASEBAND_HZ["low"], start, stop)
+
+    pin = intermod.amplitudes(time, table["v(rf_in)"], TWOTONE_RF_HZ, start, stop)
+    if pin["low"] == 0:
+        raise MeasurementError("no RF tone at the pin")
+    two_tones = pin["high"] > 0.1 * pin["low"]
+    if two_tones and abs(pin["high"] / pin["low"] - 1) > 0.05:
+        raise MeasurementError(f"the two tones differ by {db(pin['high'] / pin['low']):+.2f} dB at the pin")
+    input_dbm = intermod.power_dbm(pin["low"])
+
+    levels = {channel: intermod.amplitudes(time, table[f"bb_{channel}"], TWOTONE_BASEBAND_HZ, start, stop) for channel in ("i", "q")}
+    figures = {"input_dbm": input_dbm}
+    figures["fundamental_dbv"] = min(db(level["low"]) for level in levels.values())
+    figures["im3_low_dbv"] = max(db(level["im3_low"]) for level in levels.values())
+    figures["im3_high_dbv"] = max(db(level["im3_high"]) for level in levels.values())
+    if not two_tones:
+        figures["floor_below_fundamental_db"] = figures["fundamental_dbv"] - max(figures["im3_low_dbv"], figures["im3_high_dbv"])
+        return figures
+
+    intercepts = {}
+    for channel, level in levels.items():
+        intercepts[f"iip3_{channel}_low_dbm"] = intermod.iip3_dbm(intermod.power_dbm(pin["low"]), level["low"], level["im3_low"])
+        intercepts[f"iip3_{channel}_high_dbm"] = intermod.iip3_dbm(intermod.power_dbm(pin["high"]), level["high"], level["im3_high"])
+    figures["iip3_dbm"] = min(intercepts.values())
+    figures.update(intercepts)
+    return figures
 
 
 def rx_s11(tables):
@@ -91,15 +144,16 @@ def rx_nf(front_noise, front_gain, frozen, front_parts):
 
 def rx_psrr(states):
     """states: for each LO state, (rf table at 2.441 GHz, baseband table at 1 MHz, supply table at 1 MHz)."""
-    figures = []
+    figures, gains = [], []
     for rf, baseband, ripple in states:
         for channel in ("i", "q"):
             rf_gain = single(rf, f"gm_{channel}") / single(rf, "pin")
             frozen_gain = single(baseband, f"bb_{channel}") / single(baseband, f"gm_{channel}")
             figures.append(psrr.psrr_db(rf_gain, frozen_gain, single(ripple, f"bb_{channel}")))
+            gains.append(db(psrr.conversion_gain(rf_gain, frozen_gain)))
     if not figures:
         raise MeasurementError("no LO state given")
-    return {"psrr_db": min(figures)}
+    return {"psrr_db": min(figures), "frozen_conversion_gain_db": min(gains)}
 
 
 def notch_corner(tables):
