@@ -119,7 +119,8 @@ decks of its own.
        centroid split of one 100 um cap misses the single schematic device by over 40%.
      - medium
      - The schematic draws every split MIM as the same repeated unit instances as the layout.
-     - LVS of ``channel`` in ``signoff/channel.toml``
+     - LVS of ``channel`` in ``signoff/channel.toml``, where each coupling cap is four 50 um units and CL two
+       61.4 um units in both views, and the match holds with parallel MIMs merged
    * - 12
      - CI time. Eight mismatch transients, a 5 us model fit, a 3 us mode-change bench at four corners and a
        model fault that reruns transistor transients add about 310 CPU-minutes, some 43 minutes on 8 cores.
@@ -137,7 +138,10 @@ decks of its own.
      - medium
      - Every probed inner net is labelled on metal in the channel's top cell, and the benches take their
        figures from node voltages and responses only.
-     - The planted layout fault, which fails its row by its figure
+     - MOP, MON, GP, GN, BGP and BGN are labelled in the top cell of ``layout/channel.tcl``, and ``notch``,
+       ``rx_nf`` and ``rx_psrr`` read them on the extraction. The planted layout fault
+       ``tests/faults/quad_drain_on_mon.patch`` fails ``channel_gain`` by its figure (about -6 dB against
+       16.6 dB), and ``notch`` takes every figure from node voltages and responses
    * - 14
      - In-channel IIP3 with more gain ahead of the Gm pair. A two-tone run of the Gm pair alone gives 0.31 V
        peak at its gate, so with 16.4 dB ahead of it the pair alone sits near -16.5 dBm at the pin; with the
@@ -188,6 +192,8 @@ decks of its own.
      - A differential-dc refusal in rx_tran tighter than about 1% of the signal rejects good runs, because a
        tone that starts at sine phase leaves about 0.5% of its amplitude behind the notch.
      - low
-     - The window check refuses a differential dc above a stated share of the signal amplitude, set well
-       above that residue, and every transient bench starts its RF after the settle release.
+     - Every transient bench starts its RF at 0.42 us, after the settle release. The window check refuses a
+       differential dc at the baseband gates above 5% of the gate tone, ten times the residue. It reads the
+       gates, because the baseband stage's own offset under mismatch reaches 12.5 mV at its output, which a
+       check there would take for a stored tone.
      - ``tests/test_settle.py`` known-answer cases, and ``rx_tran`` at every corner
