@@ -8,9 +8,9 @@ CELLS := rf_switch lna lo_limiter channel bias
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEM_DEPS := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all netlists layout clean
+.PHONY: all netlists layout extract clean
 
-all: netlists layout
+all: netlists layout extract
 
 netlists: $(NETLISTS)
 
@@ -36,16 +36,24 @@ build/layout/channel.gds: layout/channel.tcl layout/extblock.py
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 	python3 layout/extblock.py $@
 
+# Magic's extraction has one device per finger, which makes a whole-front-end transient several
+# times slower, so the decks simulate it with parallel fingers merged back into kit devices.
+extract: build/extracted/channel_merged.spice
+
+build/extracted/channel_merged.spice: build/layout/channel.gds build/spice/channel.spice layout/merge_fingers.py
+	signoff extract signoff/channel.toml channel
+	python3 layout/merge_fingers.py build/extracted/channel.spice $@
+
 clean:
 	rm -rf build
 
 # main job: the whole front end in a transient at the typical corner
 .PHONY: rx_tran test
-rx_tran: netlists
+rx_tran: netlists extract
 	signoff sim signoff/karif.toml rx_tran --corner typ
 
 # measurement tests, then the whole sign-off
-test: netlists layout
+test: netlists layout extract
 	python3 -m pytest -q
 	signoff run signoff/channel.toml
 	signoff run signoff/karif.toml
@@ -59,7 +67,7 @@ CROSSING_BENCHES := rx_s11 lo_startup lo_loop notch vcm_loop bias_startup rx_nf 
 .PHONY: twotone crossings irr_samples
 
 # two tones at -40 and -35 dBm each, and one tone at -35 dBm for the floor, all three at once
-twotone: netlists
+twotone: netlists extract
 	signoff sim benches/twotone.toml twotone --corner typ --at tone_dbm=-40,-35 -j 2 --out $(OUT)/twotone_pair & pair=$$!; \
 	signoff sim benches/twotone.toml twotone --corner typ --at tone_dbm=-35 --at tones=1 -j 1 --out $(OUT)/twotone_single & single=$$!; \
 	wait $$pair; pair_status=$$?; wait $$single; test $$pair_status = 0 -a $$? = 0
@@ -68,13 +76,13 @@ twotone: netlists
 # Samples are left out here, so the notch and the image rejection run without mismatch.
 # Rows set for typ alone (power) are judged at every crossing too and can miss, so the
 # headroom run goes ahead whatever the first run returns.
-crossings: netlists
+crossings: netlists extract
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(OUT)/crossings; \
 	benches_status=$$?; \
 	signoff sim benches/crossings.toml headroom --corner $(CROSSINGS) --schematic -j $(JOBS) --out $(OUT)/crossings_headroom; \
 	headroom_status=$$?; \
 	test $$benches_status = 0 && test $$headroom_status = 0
 
-irr_samples: netlists
+irr_samples: netlists extract
 	signoff sim signoff/karif.toml rx_tran --corner slow_hot,fast_cold --samples 8 -j $(JOBS) --out $(OUT)/irr_samples
 	python3 -m benches.irr_summary $(OUT)/irr_samples

@@ -26,9 +26,8 @@ xswitch RF_IN rfsw en_rx en_test VSS rf_switch
 xlg rfsw lna_g inductor_q10 l=8.5n
 xlna lna_g lna_s lna_out ib_lna VDD VSS lna
 xls lna_s VSS inductor_q10 l=0.57n
-* Ld resonates the LNA output with both C2 and Gm-gate series pairs; tuned on the extracted
-* channel, whose finger-by-finger Gm devices add about 0.27 pF against the schematic's
-xld VDD lna_out inductor_q10 l=4.1n
+* Ld resonates the LNA output with both C2 and Gm-gate series pairs, tuned on the extracted channel
+xld VDD lna_out inductor_q10 l=5.1n
 * estimated wire load: LNA output to both mixers
 cw_lna_out lna_out VSS 30f
 
