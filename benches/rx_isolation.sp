@@ -12,19 +12,29 @@ rrf rf_src rf_in 50
 .include frontend_pins.spice
 .include frontend_frozen.spice
 
+* Test mode's operating point on the extracted channels fails Newton and gmin stepping unless
+* every node has a path to ground, the gmin steps are finer and the mode lines start near their test-mode levels.
+.options rshunt=1e12 gminfactor=3
+.nodeset v(xdut.test_b)=0 v(xdut.en_test)=1.1 v(xdut.en_rx)=0
+
 .control
 set wr_singlescale
 set wr_vecnames
-ac lin 1 2.45e9 2.45e9
-let lna_out = v(xdut.lna_out)
-let pin = v(rf_in)
-wrdata rx_isolation_receive.txt lna_out pin
+
+* test mode first, because its operating point fails to converge from the receive-mode solution
 alterparam test_mode=1
 reset
 ac lin 1 2.45e9 2.45e9
 let lna_out = v(xdut.lna_out)
 let pin = v(rf_in)
 wrdata rx_isolation_test.txt lna_out pin
+
+alterparam test_mode=0
+reset
+ac lin 1 2.45e9 2.45e9
+let lna_out = v(xdut.lna_out)
+let pin = v(rf_in)
+wrdata rx_isolation_receive.txt lna_out pin
 .endc
 
 .end

@@ -4,7 +4,10 @@ Magic writes one device per gate finger, so the drawn Gm pair alone becomes 80 P
 whole-front-end transient runs several times slower than on the schematic. Fingers that share
 gate, bulk, model, length and finger width, and connect the same two diffusion nets, are one kit
 device with w summed and ng counted, as the kit's generator draws it. Junction areas and
-perimeters add. Every other line (resistors, MIMs, wiring capacitance) is kept as written.
+perimeters add. Floating metal, which Magic ties to ground through 1e15 ohm, is tied through
+1 Gohm instead, because the larger value leaves the whole front end's DC matrix so badly
+conditioned that its operating point fails. Every other line (resistors, MIMs, wiring
+capacitance) is kept as written.
 
     python3 layout/merge_fingers.py IN.spice OUT.spice
 """
@@ -14,6 +17,8 @@ import sys
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SIZE = re.compile(r"^([0-9.eE+-]+)([a-zA-Z]*)$")
+FLOATING = re.compile(r"^(Rfloat\S*\s+\S+\s+0)\s+1e15\s*$")
+FLOATING_OHMS = "1e9"
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -53,6 +58,10 @@ def merge(lines):
     order = []
     out = []
     for line in lines:
+        floating = FLOATING.match(line)
+        if floating:
+            out.append(f"{floating.group(1)} {FLOATING_OHMS}")
+            continue
         if not line.startswith(("X", "x")):
             out.append(line)
             continue

@@ -61,3 +61,9 @@ def test_missing_or_empty_file_fails(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), str(empty), str(tmp_path / "out")],
                             capture_output=True, text=True)
     assert result.returncode != 0 and "no subcircuit" in result.stderr
+
+
+def test_floating_metal_tied_through_one_gigaohm():
+    merged = merge_fingers.merge(CASE.read_text().splitlines())
+    assert "Rfloat0 net_1_2_n0_4 0 1e9" in merged
+    assert not any(line.endswith("1e15") for line in merged)
