@@ -178,8 +178,11 @@ decks of its own.
      - medium
      - The mismatch error is first split into its phase and gain parts from rx_tran's two phasors, and the
        dominant part is mended at its cause.
-     - ``make irr_samples`` and the ``irr_mismatch`` row (rx_tran, 8 samples at typ), with the phase and
-       gain split printed by rx_tran
+     - ``irr_mismatch`` row (rx_tran, 8 samples at typ) and ``make irr_samples``, with the phase and gain
+       split printed by rx_tran. The split showed the phase part set by the limiters and the mixers in
+       similar measure and the gain part by the mixers and baseband path. Resized limiters cut the phase
+       part by half but broke the operating point of the frozen decks, so they are not in the design
+       (``doc/failures/quadrature-mismatch.md``)
    * - 18
      - The LNA load was underestimated. Each gate-bias branch loads the LNA output with about 727 ohm rather
        than 600 ohm, so a 150 ohm load raises the gain to the Gm input by 3.1 dB rather than 2.6 dB, which

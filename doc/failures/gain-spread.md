@@ -7,3 +7,5 @@ Attempt 1 fed each stage 60% from a constant-gm core (whose gm follows 1/R of an
 We split slow_hot against typ with the frozen gains of bench rx_nf in the same run. From the pin to the Gm input it loses 0.3 dB (15.89 against 16.19 dB), the frozen channel from the Gm input to the baseband output loses 1.05 dB (18.74 against 19.79 dB), and the gap between the frozen product times 2/pi and the transient grows from 2.0 to 2.7 dB, so the commutation loses 0.7 dB more. The quad sees slower LO edges from the limiters at ss, 1.08 V, 85 C and keeps the least headroom there (see quad-headroom-hot.md).
 
 More gain at every corner is not a cure, since the in-channel IIP3 row is set at the output and the two-tone run keeps about 3 dB of margin at typ. The row stays a missed stretch goal with 27.97 dB at slow_hot. A second attempt would feed the quad a faster edge at slow_hot and scale the mixer current with temperature.
+
+With the channel simulated from its extraction and Ld retuned to 5.1 nH, the CI run on a clean clone read 30.23 dB at typ, 28.07 dB at slow_hot, 29.89 dB at slow_cold and 31.20 dB at fast_cold, the same 3.1 dB spread.
