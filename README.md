@@ -93,4 +93,4 @@ Netlists are built from the schematics into `build/`, which is never committed.
 
 ## CPU time
 
-One `.ci/run` on a clean clone took 8 min 9 s of wall time and 26.4 CPU-minutes on an 8-core machine (2026-12-22). Of that, the four rx_tran transients took 23.8 CPU-minutes: 5.4 min at typ, 5.3 min at slow_hot and slow_cold, and 7.9 min at fast_cold. The 20-sample notch runs at four corners took 0.6 min in all, and every other bench less than a minute. On two cores the same run should take about 14 minutes. rx_tran runs at reltol 1e-3, three times faster than at 1e-4, for a gain 0.13 dB lower at typ.
+One `.ci/run` on a clean clone took 16 min 53 s of wall time and 100.4 CPU-minutes on an 8-core machine (2026-12-22, the run of the results above). Of that, the twelve rx_tran transients (four corners and the eight mismatch samples of `irr_mismatch`) took 87.5 CPU-minutes, 6.6 min at typ and 7.5 min at fast_cold each with the extracted channel. The 80 notch runs took 3.0 min in all, rx_psrr 3.2 min, rx_nf 1.8 min, and every other bench about a minute or less. `signoff/channel.toml` (DRC, LVS, extraction, its gain row and its planted fault) took under a minute. rx_tran runs at reltol 1e-3, three times faster than at 1e-4, for a gain 0.13 dB lower at typ.
