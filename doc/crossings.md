@@ -13,7 +13,7 @@ The four sign-off corners pair slow devices with low supply and slow passives, a
 
 ## Results
 
-Run `make crossings` on this commit's circuit, once, every figure from the schematic with estimated wire loads and no mismatch. The notch and image rejection rows normally run with samples, which are left out here. The headroom figure is the least Vds minus Vdsat of the biased devices with the quad frozen, in either LO state.
+`make crossings` was run once on the circuit as it stood before the channel was drawn, every figure from the schematic with estimated wire loads, Ld at 5.5 nH and no mismatch. It has not been rerun on the extracted channel. At the four sign-off corners the extraction with Ld at 5.1 nH lowered the noise figure by 0.25 to 0.34 dB and raised the gain by 0.1 to 0.54 dB against that schematic (signoff runs of both, schematic under the planted-fault check and extraction in CI), so the margins below should hold, but that is an inference, not a run. The notch and image rejection rows normally run with samples, which are left out here. The headroom figure is the least Vds minus Vdsat of the biased devices with the quad frozen, in either LO state.
 
 | Figure | Limit | slow_cold | fast_low_hot | slow_bcs_cold | slow_bcs_hot | fast_wcs_cold | fast_wcs_hot |
 |---|---|---|---|---|---|---|---|
