@@ -6,14 +6,14 @@ The specification's in-channel IIP3 row comes from the model. This record checks
 
 ## Results
 
-Run `make twotone` on this commit's circuit, three transients in parallel at reltol 1e-3, about 24 minutes each. The input column is the pin level of each tone. The source was set to -40 and -35 dBm available, and the pin reads 0.31 dB above that because the input match is not perfect.
+`make twotone` was run on 2026-12-22 on the circuit of the README's results (channel from its extraction with fingers merged, Ld at 5.1 nH), three transients in parallel at reltol 1e-3. The input column is the pin level of each tone. The source was set to -40 and -35 dBm available, and the pin reads 0.26 dB above that because the input match is not perfect.
 
 | Run | Input per tone | Fundamental | IM3 at 0.8 MHz | IM3 at 1.4 MHz | IIP3 |
 |---|---|---|---|---|---|
-| Two tones, -40 dBm | -39.69 dBm | -19.73 dBV | -65.96 dBV | -66.05 dBV | -16.57 dBm |
-| Two tones, -35 dBm | -34.69 dBm | -15.00 dBV | -51.17 dBV | -51.21 dBV | -16.60 dBm |
-| One tone, -35 dBm | -34.69 dBm | -14.74 dBV | -102.32 dBV | -106.67 dBV | |
+| Two tones, -40 dBm | -39.74 dBm | -19.61 dBV | -63.98 dBV | -64.13 dBV | -17.55 dBm |
+| Two tones, -35 dBm | -34.74 dBm | -14.94 dBV | -49.20 dBV | -49.23 dBV | -17.61 dBm |
+| One tone, -35 dBm | -34.74 dBm | -14.61 dBV | -101.99 dBV | -107.36 dBV | |
 
-The products rise 2.96 dB for each dB of input at 0.8 MHz and 2.97 dB at 1.4 MHz, and the IIP3 agrees within 0.03 dB between the two levels, so the products are third-order and not a floor. The one-tone run shows the floor of the simulation in the same bins at 51 dB below the two-tone products at -35 dBm, so the reltol of 1e-3 costs nothing here. The four intercepts (I and Q, low and high product) lie within 0.1 dB of each other.
+The products rise 2.96 dB for each dB of input at 0.8 MHz and 2.98 dB at 1.4 MHz, and the IIP3 agrees within 0.06 dB between the two levels, so the products are third-order and not a floor. The one-tone run shows the floor of the simulation in the same bins 52.8 dB below the two-tone products at -35 dBm, so the reltol of 1e-3 costs nothing here. The four intercepts (I and Q, low and high product) lie within 0.1 dB of each other. The intercept clears the specification's -20 dBm by 2.4 dB at typ. Other corners were not run.
 
-Referred to the available power instead of the pin voltage, the intercept is -16.9 dBm at both levels. Either way it clears the specification's -20 dBm by more than 3 dB at typ. Other corners were not run. The hand cascade of the plan review puts fast_cold about 2 dB below typ, still about 1 dB clear, which the model row must confirm.
+An earlier run on the schematic before the channel was drawn (estimated wire loads, Ld at 5.5 nH, 0.6 dB less gain to the Gm input) read -16.57 and -16.60 dBm at the two levels. The extraction with the retuned Ld gives 0.6 dB more gain ahead of the Gm pair, which costs the same in IIP3.
