@@ -85,4 +85,4 @@ Both limiter rows were run on the schematic at every corner.
 
 The gain part needs a larger area in the channel's matched devices. The baseband loads (1u by 1.6u rppd), the degeneration resistor (1u by 0.45u) and the mixer's bias reference (8u/0.5u) are the smallest devices on the gain path of each channel, and they are the first candidates. None of these changes has been simulated yet.
 
-The resized limiter is not in the design. Merged with the extracted channel, the repeated limiter devices made the operating point of the frozen whole-front-end decks fail Newton, gmin and source stepping at several corners (rx_s11, rx_psrr and rx_isolation at typ, vcm_loop at slow_cold, on the schematic channel too), and the measurements refuse the transient op that ngspice falls back to. The limiter therefore stays at its first-cut sizes, with 30.96 dB in the worst of the 8 samples at typ of the `irr_mismatch` row, and the 35 dB aim stays open until the operating point converges with the resized limiter.
+The resized limiter is not in the design. Merged with the extracted channel, the repeated limiter devices made the operating point of the frozen whole-front-end decks fail Newton, gmin and source stepping at several corners (rx_s11, rx_psrr and rx_isolation at typ, vcm_loop at slow_cold, on the schematic channel too), and the measurements refuse the transient op that ngspice falls back to. The limiter therefore stays at its first-cut sizes. The `irr_mismatch` row reads 30.5 dB in the worst of its 8 samples at typ in CI (extracted channel), and `make irr_samples` reads 26.9 dB at slow_hot and 29.7 dB at fast_cold (doc/irr_samples.md), and the 35 dB aim stays open until the operating point converges with the resized limiter.
