@@ -1,15 +1,10 @@
 import sys
-from pathlib import Path
 
 from karif.errors import MeasurementError
-from karif.report import emit, read_figures
+from karif.report import emit, read_figures, run_logs
 
 try:
-    if len(sys.argv) < 2:
-        raise MeasurementError("usage: python3 -m benches.irr_summary FOLDER...")
-    logs = sorted(log for folder in sys.argv[1:] for log in Path(folder).glob("spec/rx_tran/*_sample_*/post.log"))
-    if not logs:
-        raise MeasurementError(f"no rx_tran samples under {', '.join(sys.argv[1:])}")
+    logs = run_logs(sys.argv[1:], "spec/rx_tran/*_sample_*/post.log", "rx_tran samples")
     worst = None
     for log in logs:
         figures = read_figures(log)

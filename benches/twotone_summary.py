@@ -1,16 +1,11 @@
 import sys
-from pathlib import Path
 
 from karif.errors import MeasurementError
 from karif.intermod import summary
-from karif.report import emit, read_figures
+from karif.report import emit, read_figures, run_logs
 
 try:
-    if len(sys.argv) < 2:
-        raise MeasurementError("usage: python3 -m benches.twotone_summary FOLDER...")
-    logs = sorted(log for folder in sys.argv[1:] for log in Path(folder).glob("spec/twotone/*/post.log"))
-    if not logs:
-        raise MeasurementError(f"no twotone runs under {', '.join(sys.argv[1:])}")
+    logs = run_logs(sys.argv[1:], "spec/twotone/*/post.log", "twotone runs")
     runs = []
     for log in logs:
         figures = read_figures(log)

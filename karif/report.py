@@ -29,3 +29,13 @@ def read_figures(path):
     if not figures:
         raise MeasurementError(f"{path}: no figures")
     return figures
+
+
+def run_logs(folders, pattern, what):
+    """Post logs of the runs under signoff run folders, sorted; none at all is an error."""
+    if not folders:
+        raise MeasurementError("no run folder given")
+    logs = sorted(log for folder in folders for log in Path(folder).glob(pattern))
+    if not logs:
+        raise MeasurementError(f"no {what} under {', '.join(map(str, folders))}")
+    return logs
