@@ -28,8 +28,8 @@ cbb_in bb_in 0 1p
 cbb_qp bb_qp 0 1p
 cbb_qn bb_qn 0 1p
 
-* Starting guess for the bias core and VCM. Newton alone fails on the extracted channels, and gmin
-* stepping then lands the constant-gm core in its wrong state or falls back to a transient op.
+* Starting guess for the bias core and VCM. On the extracted channels Newton and gmin stepping
+* often fail without it, and the transient op that ngspice then falls back to is refused.
 .nodeset v(xdut.xbias.nb)=0.34 v(xdut.xbias.nx)=0.73 v(xdut.xbias.sb)=0.074 v(xdut.xbias.pr)=0.71
 + v(xdut.xbias.ref)=0.37 v(xdut.xbias.fb)=0.46 v(xdut.vcm)=0.83 v(xdut.ib_ch_i)=0.34
 + v(xdut.ib_ch_q)=0.34 v(xdut.ib_lna)=0.49

@@ -21,7 +21,7 @@ rrf rf_src rf_in 50
 set wr_singlescale
 set wr_vecnames
 
-* test mode first, because its operating point fails to converge from the receive-mode solution
+* test mode first, the order in which both operating points converged at every corner
 alterparam test_mode=1
 reset
 ac lin 1 2.45e9 2.45e9
