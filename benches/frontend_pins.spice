@@ -14,9 +14,13 @@ rinotch inotch 0 100meg
 vtest test_src 0 {vdd_dig*test_mode}
 rtest test_src test 1k
 rsettle settle_src settle 1k
-vclk clk_src 0 0
+* CLK at 44 MHz with 100 ps edges. RST_N is low at the operating point, so the .op, .ac and
+* .noise decks see the mode and settle from the pins, and it releases at rst_release_ns in a
+* transient; the settle hold of 16 cycles that follows ends before the 0.4 us settle release.
+.param rst_release_ns=20
+vclk clk_src 0 pulse(0 {vdd_dig} 5n 100p 100p 11.26n 22.727n)
 rclk clk_src clk 1k
-vrst rst_src 0 {vdd_dig}
+vrst rst_src 0 pwl(0 0 {rst_release_ns*1n} 0 {rst_release_ns*1n+100p} {vdd_dig})
 rrst rst_src rst_n 1k
 vtbus tbus_src 0 0.84
 rtbus_p tbus_src tbus_p 50
