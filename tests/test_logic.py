@@ -1,0 +1,53 @@
+import pytest
+
+from karif.errors import MeasurementError
+from karif.flow_figures import main, route_violations, slacks
+from karif.logic_bench import read_count
+
+CASES = "tests/cases"
+
+
+def read(name):
+    with open(f"{CASES}/{name}") as file:
+        return file.read()
+
+
+def test_bench_count():
+    log = read("control_bench.log")
+    assert read_count(log, "failures") == 2
+    with pytest.raises(MeasurementError, match="0 lines"):
+        read_count(log, "unknown_outputs")
+
+
+def test_garbled_or_unfinished_bench_log_fails():
+    log = read("control_bench.log")
+    with pytest.raises(MeasurementError, match="not a count"):
+        read_count(log.replace("failures = 2", "failures = x"), "failures")
+    with pytest.raises(MeasurementError, match="did not reach its end"):
+        read_count(log.replace("$finish called", "killed"), "failures")
+
+
+def test_route_violations_are_the_last_count():
+    assert route_violations(read("route.log")) == 1
+    with pytest.raises(MeasurementError, match="no final violation count"):
+        route_violations("[INFO DRT-0198] Complete detail routing.\n")
+
+
+def test_slacks_keep_their_sign():
+    assert slacks(read("timing_slow.log"), "slow") == {
+        "setup_slack_slow_ns": 19.7793, "hold_slack_slow_ns": -0.0412}
+    with pytest.raises(MeasurementError, match="0 lines"):
+        slacks(read("timing_slow.log"), "fast")
+    with pytest.raises(MeasurementError, match="no path was timed"):
+        slacks(read("timing_unconstrained.log"), "fast")
+
+
+def test_figures_of_the_flow(capsys):
+    logs = [f"{CASES}/{name}" for name in ("route.log", "timing_slow.log", "timing_fast.log")]
+    assert main(logs) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed == ["violations = 1", "setup_slack_slow_ns = 19.7793",
+                       "hold_slack_slow_ns = -0.0412", "setup_slack_fast_ns = 21.3636",
+                       "hold_slack_fast_ns = 0.1161"]
+    assert main(logs[:2] + [f"{CASES}/missing.log"]) == 1
+    assert main(logs[::-1]) == 1
