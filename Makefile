@@ -5,8 +5,10 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 CELLS := rf_switch lna lo_limiter channel bias
-NETLISTS := $(CELLS:%=build/spice/%.spice)
+NETLISTS := $(CELLS:%=build/spice/%.spice) build/spice/test_control.spice
 XSCHEM_DEPS := $(wildcard xschem/*.sch xschem/*.sym)
+FLOW_HOME ?= /opt/orfs/flow
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .PHONY: all netlists layout extract clean
 
@@ -23,6 +25,17 @@ build/spice/%.spice: xschem/%.sch $(XSCHEM_DEPS)
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/spice -N $*.spice $< > build/spice/$*.log 2>&1
 	@test -s $@ || { cat build/spice/$*.log; rm -f $@; exit 1; }
+
+# test_control through the flow's own synthesis, then as a subcircuit of the kit's cell views.
+# yosys-abc can hang unless TMPDIR is /tmp.
+SYNTH_DIR := build/synth
+build/spice/test_control.spice: rtl/test_control.sv flow/config.mk flow/test_control.sdc karif/gates.py
+	@rm -rf $(SYNTH_DIR) && mkdir -p $(SYNTH_DIR) build/spice
+	TMPDIR=/tmp $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  WORK_HOME=$(CURDIR)/$(SYNTH_DIR) synth > $(SYNTH_DIR)/synth.log 2>&1 \
+	  || { tail -20 $(SYNTH_DIR)/synth.log; exit 1; }
+	python3 -m karif.gates $(SYNTH_DIR)/results/ihp-sg13g2/test_control/base/1_2_yosys.v \
+	  $(STDCELL_SPICE) $@ --ports "TEST SETTLE CLK RST_N en_rx=EN_RX en_test=EN_TEST settle=SETTLE_OUT"
 
 # The channel layout. Magic writes no EXTBlock over rppd, so a KLayout step adds it.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -15,7 +15,7 @@ rrf rf_src rf_in 50
 * Test mode's operating point on the extracted channels fails Newton and gmin stepping unless
 * every node has a path to ground, the gmin steps are finer and the mode lines start near their test-mode levels.
 .options rshunt=1e12 gminfactor=3
-.nodeset v(xdut.test_b)=0 v(xdut.en_test)=1.1 v(xdut.en_rx)=0
+.nodeset v(xdut.en_test)=1.1 v(xdut.en_rx)=0
 
 .control
 set wr_singlescale

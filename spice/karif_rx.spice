@@ -1,25 +1,16 @@
 * Karif receive front end, top level
 .include inductor_q10.spice
 
-* Mode logic stand-in on VDDD, until test_control takes its place
-.subckt mode_inverter a y vddd vss
-xmn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xmp y a vddd vddd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1
-.ends mode_inverter
-
 .subckt karif_rx RF_IN LO_IP LO_IN LO_QP LO_QN BB_IP BB_IN BB_QP BB_QN IREF INOTCH SETTLE TEST TBUS_P
 + TBUS_N CLK RST_N VDD VDDD VSS
 
-* mode decode
-xtest_b TEST test_b VDDD VSS mode_inverter
-xen_test test_b en_test VDDD VSS mode_inverter
-xen_rx en_test en_rx VDDD VSS mode_inverter
-xsettle_b SETTLE settle_b VDDD VSS mode_inverter
-xsettle settle_b settle VDDD VSS mode_inverter
+* mode controller on VDDD
+* SPICE node names ignore case, so the switch line is settle_sw rather than the port's own name.
+xcontrol TEST SETTLE CLK RST_N en_rx en_test settle_sw VDDD VSS test_control
 * estimated wire loads: each control line runs to both channels
 cw_en_rx en_rx VSS 40f
 cw_en_test en_test VSS 40f
-cw_settle settle VSS 40f
+cw_settle settle_sw VSS 40f
 
 * input switch, LNA and its three lumped inductors
 xswitch RF_IN rfsw en_rx en_test VSS rf_switch
@@ -43,8 +34,8 @@ cw_lo_q_p lo_q_p VSS 20f
 cw_lo_q_n lo_q_n VSS 20f
 
 * I and Q channels; the notch replicas of both share INOTCH
-xch_i lna_out lo_i_p lo_i_n TBUS_P TBUS_N en_rx en_test settle INOTCH ib_ch_i BB_IP BB_IN vcm VDD VSS channel
-xch_q lna_out lo_q_p lo_q_n TBUS_P TBUS_N en_rx en_test settle INOTCH ib_ch_q BB_QP BB_QN vcm VDD VSS channel
+xch_i lna_out lo_i_p lo_i_n TBUS_P TBUS_N en_rx en_test settle_sw INOTCH ib_ch_i BB_IP BB_IN vcm VDD VSS channel
+xch_q lna_out lo_q_p lo_q_n TBUS_P TBUS_N en_rx en_test settle_sw INOTCH ib_ch_q BB_QP BB_QN vcm VDD VSS channel
 * estimated wire loads: VCM and the notch gate line run between the channels
 cw_vcm vcm VSS 50f
 cw_inotch INOTCH VSS 50f
