@@ -11,7 +11,7 @@ Karif is the receive front end of a 2.4 GHz IEEE 802.11 direct-sequence WLAN rad
  LO_QP, LO_QN --> lo_limiter x2 --> quad of channel Q
  TBUS_P, TBUS_N --> test gates at both notch inputs of each channel
  IREF --> bias (constant-gm core blended with IREF, VCM follower)      INOTCH --> notch replicas of both channels
- TEST, SETTLE --> mode inverters (stand-in for test_control) --> en_rx, en_test, settle
+ TEST, SETTLE, CLK, RST_N --> test_control (synthesised, kit cells on VDDD) --> en_rx, en_test, settle
 ```
 
 The channel (mixer, notch and baseband stage) is drawn in Magic by `layout/channel.tcl`, and every deck that holds a channel simulates its extraction.
@@ -43,7 +43,8 @@ The figures below come from `.ci/run` on a clean clone of main on 2026-12-22, wh
 | Bias start-up after the supply ramp (own row) | at most 2000 ns | 1398 ns | slow_cold | met |
 | Channel frozen gain, extracted channel alone (own row, `channel.toml`) | at least 16.6 dB | 18.67 dB | slow_hot | met |
 | Model against transistors, conversion gain | at most 1 dB | | | model not built, pending |
-| test_control bench, reset test, flow and slack (six rows) | | | | not built, pending |
+| test_control bench failures, reset test unknown outputs, routing violations | 0 each | 0, 0, 0 | one run | met (`signoff sim` runs, not yet in a CI run) |
+| test_control setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.116 ns (hold, fast) | one run | met (`signoff sim` run, not yet in a CI run) |
 
 The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and fast_cold (ff, 1.32 V, -20 C), with the resistor and capacitor corners that match. The input switch adds 0.074 to the noise factor at typ and 0.118 at slow_hot (bench rx_nf, figure `switch_noise_factor`).
 
@@ -51,7 +52,7 @@ rx_psrr takes the conversion gain as 2/pi times the LNA's RF gain and the frozen
 
 The drawn channel is 709.6 by 127.0 um (90,169 um2) with 2,189 fF of extracted wiring. It has zero errors in the kit's KLayout DRC deck and matches its schematic in LVS. Its frozen gain from the Gm gates to the baseband pins reads 19.34, 18.67 and 19.81 dB on the extraction at typ, slow_hot and fast_cold (`signoff/channel.toml`). The floorplan and matching are described in `doc/channel_layout.md`.
 
-Two planted faults guard the work. `tests/faults/quad_drain_on_mon.patch` moves one quad drain in `layout/channel.tcl`, and the channel gain row catches it on the extraction (about -6 dB). `tests/faults/lna_source_inductor.patch` enters the LNA source inductor ten times too large, and the s11 row catches it at every corner (about -3.5 dB).
+Three planted faults guard the work. `tests/faults/control_hold_short.patch` shortens the settle hold of test_control by one cycle, and control_bench catches it (`doc/test_control.md`). `tests/faults/quad_drain_on_mon.patch` moves one quad drain in `layout/channel.tcl`, and the channel gain row catches it on the extraction (about -6 dB). `tests/faults/lna_source_inductor.patch` enters the LNA source inductor ten times too large, and the s11 row catches it at every corner (about -3.5 dB).
 
 Rows that are not met stand in `signoff/pending` with their reasons, and CI prints that list.
 
@@ -64,7 +65,7 @@ make test
 
 The first command installs the two Python packages that the measurements and their tests import, and runs the main job, a transient of the whole front end at the typical corner (a -40 dBm tone 1 MHz above a 2.44 GHz LO). The second runs the measurement tests and then the whole sign-off.
 
-The project needs ngspice, xschem, Magic, KLayout, make, Python 3.11 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and the `signoff` command. `signoff` judges every row of the specification at every corner. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs ngspice, xschem, Magic, KLayout, Icarus Verilog, Yosys with its slang frontend, OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), make, Python 3.11 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and the `signoff` command. `signoff` judges every row of the specification at every corner. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Records outside CI
 
@@ -83,6 +84,8 @@ Runs too long for CI are make targets, each with its own configuration beside th
 | `xschem/` | One schematic and symbol for each cell, and the xschemrc that adds them to the kit's |
 | `spice/` | The top level `karif_rx.spice` and the lumped Q = 10 inductor |
 | `layout/` | `channel.tcl` for Magic, the EXTBlock step, the finger merge of the extraction and the PNG renderer |
+| `rtl/`, `tb/` | test_control and its Icarus testbenches |
+| `flow/` | The OpenROAD-flow-scripts configuration of test_control and its one script |
 | `benches/` | One ngspice deck for each bench, with its post script |
 | `karif/` | The Python measurements |
 | `signoff/` | `karif.toml`, the locked limits `karif.limits.toml`, `channel.toml` for the drawn channel, and `pending` |
