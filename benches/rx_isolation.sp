@@ -13,9 +13,11 @@ rrf rf_src rf_in 50
 .include frontend_frozen.spice
 
 * Test mode's operating point on the extracted channels fails Newton and gmin stepping unless
-* every node has a path to ground, the gmin steps are finer and the mode lines start near their test-mode levels.
+* every node has a path to ground, the gmin steps are finer and the mode lines start near their levels.
+* The mode lines' guess follows test_mode, because with test_control a test-mode guess left the
+* receive operating point at slow_cold failing every stepping method.
 .options rshunt=1e12 gminfactor=3
-.nodeset v(xdut.en_test)=1.1 v(xdut.en_rx)=0
+.nodeset v(xdut.en_test)={vdd_dig*test_mode} v(xdut.en_rx)={vdd_dig*(1-test_mode)}
 
 .control
 set wr_singlescale
