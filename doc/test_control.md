@@ -65,3 +65,7 @@ The planted fault `tests/faults/control_hold_short.patch` reloads the hold with 
 | hold_slack_fast_ns | 0.116 | same run |
 
 The placed block is 1765 um2 of cells in a 90 by 90 um core. A transistor run of the synthesised netlist alone at typ (ngspice, 100 fF on each output, RST_N released at 20 ns, SETTLE low) showed no movement of the enables at release with TEST low or high (under 10 mV), settle opening at 370 ns, and a mode change at 600 ns dropping the old enable at 687 ns and raising the new one at 710 ns. That run is not part of CI.
+
+## Cost in the decks
+
+The controller is about 600 PSP transistors, several times the device count of the rest of the front end. The small-signal figures are unchanged against the mode inverters (rx_s11 -23.97 dB at typ and -24.06 dB at slow_cold, rx_nf 4.61 and 4.93 dB, rx_psrr 51.44 and 49.01 dB, rx_isolation 30.56 and 31.18 dB, all equal to the inverter runs within 0.02 dB), but their operating points take several times longer. rx_tran at typ no longer finishes within its 30 minutes, so its figures are open (see the failure note on the transient cost).
