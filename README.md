@@ -28,7 +28,7 @@ The figures below come from `.ci/run` on a clean clone of main on 2026-12-22, wh
 | S11, 2.40 to 2.48 GHz | at most -10 dB | -20.0 dB | fast_cold | met |
 | Conversion gain at 1 MHz | at least 24 dB | 28.07 dB (30.23 dB at typ) | slow_hot | met |
 | Conversion gain, stretch | at least 30 dB | 28.07 dB | slow_hot | missed (stretch) |
-| In-channel IIP3, from the model | at least -20 dBm | | | model not built, pending |
+| In-channel IIP3, from the model | at least -20 dBm | | | not yet in a CI run; `doc/model.md` |
 | DC notch corner, 20 mismatch samples at each corner | 2 to 11 kHz | 3.71 kHz (3.71 to 5.80 kHz) | slow_hot | met |
 | Supply ripple rejection at 1 MHz, 8 mismatch samples | at least 35 dB | 51.1 dB | typ | met |
 | Supply ripple rejection at 1 MHz, every corner | at least 35 dB | 49.0 dB | slow_cold | met |
@@ -42,7 +42,7 @@ The figures below come from `.ci/run` on a clean clone of main on 2026-12-22, wh
 | VCM follower loop phase margin (own row) | at least 45 deg | 76.8 deg | typ | met |
 | Bias start-up after the supply ramp (own row) | at most 2000 ns | 1398 ns | slow_cold | met |
 | Channel frozen gain, extracted channel alone (own row, `channel.toml`) | at least 16.6 dB | 18.67 dB | slow_hot | met |
-| Model against transistors, conversion gain | at most 1 dB | | | model not built, pending |
+| Model against transistors, conversion gain | at most 1 dB | | | not yet in a CI run; `doc/model.md` |
 | test_control bench, reset test, flow and slack (six rows) | | | | not built, pending |
 
 The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and fast_cold (ff, 1.32 V, -20 C), with the resistor and capacitor corners that match. The input switch adds 0.074 to the noise factor at typ and 0.118 at slow_hot (bench rx_nf, figure `switch_noise_factor`).
@@ -52,6 +52,8 @@ rx_psrr takes the conversion gain as 2/pi times the LNA's RF gain and the frozen
 The drawn channel is 709.6 by 127.0 um (90,169 um2) with 2,189 fF of extracted wiring. It has zero errors in the kit's KLayout DRC deck and matches its schematic in LVS. Its frozen gain from the Gm gates to the baseband pins reads 19.34, 18.67 and 19.81 dB on the extraction at typ, slow_hot and fast_cold (`signoff/channel.toml`). The floorplan and matching are described in `doc/channel_layout.md`.
 
 Two planted faults guard the work. `tests/faults/quad_drain_on_mon.patch` moves one quad drain in `layout/channel.tcl`, and the channel gain row catches it on the extraction (about -6 dB). `tests/faults/lna_source_inductor.patch` enters the LNA source inductor ten times too large, and the s11 row catches it at every corner (about -3.5 dB).
+
+The behavioural model and its bench are described in `doc/model.md`, with single-corner runs at typ, slow_hot and fast_cold (model IIP3 -16.50 to -16.73 dBm, gain error 0.32 to 0.53 dB). The model bench costs 9.3 to 11.3 CPU-minutes a corner, most of it in its one whole-front-end transient. `tests/faults/channel_q_bias.patch` wires channel Q to channel I's bias line, and the model_gain row catches it at typ (5.98 dB).
 
 Rows that are not met stand in `signoff/pending` with their reasons, and CI prints that list.
 
