@@ -20,7 +20,7 @@ The channel (mixer, notch and baseband stage) is drawn in Magic by `layout/chann
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of main on 2026-12-22, which ran `signoff run signoff/channel.toml` (SIGNOFF PASS) and `signoff run signoff/karif.toml` over the four corners of the specification. In every deck the channel is its Magic extraction, with the parallel fingers merged back into kit devices and every wiring capacitance kept (`doc/failures/extracted-finger-devices.md`). The switch, LNA, limiters and bias are schematics. The noise figure is an estimate from `.noise`, as the specification defines it. The model does not exist yet.
+The figures below come from `.ci/run` on a clean clone of main on 2026-12-22, which ran `signoff run signoff/channel.toml` (SIGNOFF PASS) and `signoff run signoff/karif.toml` over the four corners of the specification. In every deck the channel is its Magic extraction, with the parallel fingers merged back into kit devices and every wiring capacitance kept (`doc/failures/extracted-finger-devices.md`). The switch, LNA, limiters and bias are schematics. The noise figure is an estimate from `.noise`, as the specification defines it. The model rows were not part of that run.
 
 | Row | Limit | Worst over corners | Where | Status |
 |---|---|---|---|---|
