@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from karif import intermod, loop, noise, notch, psrr, quadrature, sparam, startup, supply, tone
+from karif import intermod, loop, modechange, noise, notch, psrr, quadrature, sparam, startup, supply, testmode, tone
 from karif.errors import MeasurementError
 from karif.report import emit
 from karif.settle import check_common_mode, check_differential_dc
@@ -162,6 +162,72 @@ def notch_corner(tables):
         response = table["hre"] + 1j * table["him"]
         corners.append(notch.corner_hz(table["frequency"], response) / 1e3)
     return {"corner_khz": notch.worst_in_window(corners, *NOTCH_WINDOW_KHZ)}
+
+
+def test_mode(test, receive):
+    """Notch corner and in-band gain read through TBUS in test mode, against the same channels in receive mode.
+
+    The test-mode response is taken from the tester's EMF, the receive-mode one from the mixer outputs.
+    """
+    readings = {"test": {}, "receive": {}}
+    for channel in ("i", "q"):
+        emf = test["tbus_emf"]
+        mixer = receive[f"mixer_{channel}"]
+        if np.any(emf == 0) or np.any(mixer == 0):
+            raise MeasurementError("a zero drive in the sweep")
+        readings["test"][channel] = testmode.reading(test["frequency"], test[f"bb_{channel}"] / emf)
+        readings["receive"][channel] = testmode.reading(receive["frequency"], receive[f"bb_{channel}"] / mixer)
+    corner, gain = testmode.agreement(readings["test"], readings["receive"])
+
+    figures = {}
+    for channel in ("i", "q"):
+        figures[f"corner_{channel}_khz"] = readings["test"][channel][0] / 1e3
+        figures[f"gain_{channel}_db"] = readings["test"][channel][1]
+        figures[f"receive_corner_{channel}_khz"] = readings["receive"][channel][0] / 1e3
+        figures[f"receive_gain_{channel}_db"] = readings["receive"][channel][1]
+        figures[f"corner_difference_{channel}_pct"] = corner[channel] * 100
+        figures[f"gain_difference_{channel}_db"] = gain[channel]
+    figures["corner_error_pct"] = abs(testmode.worst(corner)[1]) * 100
+    figures["gain_error_db"] = abs(testmode.worst(gain)[1])
+    return figures
+
+
+def notch_junctions(table):
+    """Every p-n junction of both notches as (p side, n side): the triode, settle and replica
+    PMOS against their n-well at VCM, the transmission gates against VDD and VSS."""
+    supply, vcm = table["supply"], table["vcm"]
+    ground = np.zeros_like(supply)
+    junctions = {"replica": (table["ng"], vcm)}
+    for channel in ("i", "q"):
+        for side in ("p", "n"):
+            junctions[f"gate_{channel}_{side}"] = (table[f"gate_{channel}_{side}"], vcm)
+            for net in (f"link_{channel}_{side}", f"mixer_{channel}_{side}", f"tbus_{side}"):
+                junctions[f"{net}_pmos"] = (table[net], supply)
+                junctions[f"{net}_nmos"] = (ground, table[net])
+    return junctions
+
+
+def mode_change(*runs):
+    """Gate recovery at each settle release and the largest forward junction voltage, over
+    runs with TBUS at each end of its range (named low and high, in that order)."""
+    if len(runs) != 2:
+        raise MeasurementError(f"{len(runs)} runs given, one with TBUS low and one high expected")
+    figures = {}
+    for end, table in zip(("low", "high"), runs):
+        time = table["time"]
+        level = float(np.max(table["supply"]))
+        changes, opens = modechange.releases(time, table["test"], table["settle"], level)
+        modechange.check_settle_held(time, table["settle"], {"en_rx": table["en_rx"], "en_test": table["en_test"]}, level)
+        gates = {f"gate_{channel}_{side}": table[f"gate_{channel}_{side}"] for channel in ("i", "q") for side in ("p", "n")}
+        error, _ = modechange.gate_error(time, gates, table["vcm"], opens)
+        forward, _ = modechange.forward_voltage(notch_junctions(table))
+        figures[f"gate_error_{end}_mv"] = error * 1e3
+        figures[f"forward_{end}_mv"] = forward * 1e3
+        for number, (change, release) in enumerate(zip(changes, opens), start=1):
+            figures[f"hold_{end}_{number}_ns"] = (release - change) * 1e9
+    figures["gate_error_mv"] = max(figures["gate_error_low_mv"], figures["gate_error_high_mv"])
+    figures["forward_mv"] = max(figures["forward_low_mv"], figures["forward_high_mv"])
+    return figures
 
 
 def lo_startup(table, lo_hz=2.48e9):
