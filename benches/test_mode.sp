@@ -20,9 +20,11 @@ imix_q xdut.xch_q.mon xdut.xch_q.mop dc 0 ac 0
 .include frontend_frozen.spice
 
 * The same aids as rx_isolation: test mode's operating point on the extracted channels fails
-* Newton and gmin stepping without a path to ground at every node and finer gmin steps.
+* Newton and gmin stepping without a path to ground at every node and finer gmin steps, and
+* with test_control at fast_cold it failed every stepping method until the guess for the mode
+* lines followed test_mode.
 .options rshunt=1e12 gminfactor=3
-.nodeset v(xdut.en_test)=1.1 v(xdut.en_rx)=0
+.nodeset v(xdut.en_test)={vdd_dig*test_mode} v(xdut.en_rx)={vdd_dig*(1-test_mode)}
 
 .control
 set wr_singlescale

@@ -22,6 +22,7 @@ TWOTONE_RF_HZ = {"low": LO_HZ + 1.0e6, "high": LO_HZ + 1.2e6}
 TWOTONE_BASEBAND_HZ = {"low": 1.0e6, "high": 1.2e6, "im3_low": 0.8e6, "im3_high": 1.4e6}
 BAND = (2.40e9, 2.48e9)
 NOTCH_WINDOW_KHZ = (2.0, 11.0)
+GATE_SPAN = 20 / LO_HZ
 
 
 def db(ratio):
@@ -219,7 +220,7 @@ def mode_change(*runs):
         changes, opens = modechange.releases(time, table["test"], table["settle"], level)
         modechange.check_settle_held(time, table["settle"], {"en_rx": table["en_rx"], "en_test": table["en_test"]}, level)
         gates = {f"gate_{channel}_{side}": table[f"gate_{channel}_{side}"] for channel in ("i", "q") for side in ("p", "n")}
-        error, _ = modechange.gate_error(time, gates, table["vcm"], opens)
+        error, _ = modechange.gate_error(time, gates, table["vcm"], opens, GATE_SPAN)
         forward, _ = modechange.forward_voltage(notch_junctions(table))
         figures[f"gate_error_{end}_mv"] = error * 1e3
         figures[f"forward_{end}_mv"] = forward * 1e3

@@ -3,6 +3,7 @@
 import numpy as np
 
 from karif.errors import MeasurementError
+from karif.tone import mean
 
 
 def edges(time, signal, level, falling):
@@ -47,13 +48,19 @@ def check_settle_held(time, settle, enables, supply):
                 raise MeasurementError(f"{name} changes at {edge * 1e6:.3f} us with settle open")
 
 
-def gate_error(time, gates, vcm, instants):
-    """Largest |gate - VCM| over every gate at every instant, and the gate's name."""
+def gate_error(time, gates, vcm, instants, span):
+    """Largest |gate - VCM| over every gate after every instant, and the gate's name.
+
+    Each gate and VCM are averaged over span seconds from the instant. The gates
+    carry tens of mV of LO ripple through the coupling caps, which the baseband
+    stage never sees, so span should hold whole LO periods; the charge that the
+    settle switch injects as it opens is kept, since it stays on the caps.
+    """
     if not gates or len(instants) == 0:
         raise MeasurementError("no gate or no instant to judge")
     errors = {}
     for name, gate in gates.items():
-        errors[name] = max(abs(np.interp(t, time, gate) - np.interp(t, time, vcm)) for t in instants)
+        errors[name] = max(abs(mean(time, gate, t, t + span) - mean(time, vcm, t, t + span)) for t in instants)
     name = max(errors, key=errors.get)
     return errors[name], name
 

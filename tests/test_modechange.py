@@ -9,7 +9,8 @@ from karif.errors import MeasurementError
 from karif.wavefile import read_table
 
 CASES = Path(__file__).parent / "cases"
-TIME = np.linspace(0, 1.3e-6, 1301)
+TIME = np.linspace(0, 1.3e-6, 130001)
+SPAN = 20 / 2.44e9
 VCM = np.full_like(TIME, 0.83)
 
 
@@ -19,17 +20,26 @@ def gate_after(change, step, tau):
 
 def test_a_settled_gate_passes_and_a_slow_one_does_not():
     # kicked 0.15 V at 0.3 us and judged at the release 0.36 us later
-    fast, _ = modechange.gate_error(TIME, {"fast": gate_after(0.3e-6, 0.15, 20e-9)}, VCM, [0.66e-6])
-    slow, _ = modechange.gate_error(TIME, {"slow": gate_after(0.3e-6, 0.15, 200e-9)}, VCM, [0.66e-6])
+    fast, _ = modechange.gate_error(TIME, {"fast": gate_after(0.3e-6, 0.15, 20e-9)}, VCM, [0.66e-6], SPAN)
+    slow, _ = modechange.gate_error(TIME, {"slow": gate_after(0.3e-6, 0.15, 200e-9)}, VCM, [0.66e-6], SPAN)
     assert fast * 1e3 < 0.01
-    assert slow == pytest.approx(0.15 * math.exp(-1.8), rel=1e-3)
+    # averaged over the 8.2 ns span from the release
+    assert slow == pytest.approx(0.15 * math.exp(-1.8) * 200e-9 / SPAN * (1 - math.exp(-SPAN / 200e-9)), rel=1e-3)
     assert slow * 1e3 > 20
+
+
+def test_lo_ripple_is_not_an_error():
+    ripple = 0.03 * np.sin(2 * np.pi * 2.44e9 * TIME)
+    settled, _ = modechange.gate_error(TIME, {"a": VCM + ripple}, VCM, [0.66e-6], SPAN)
+    offset, _ = modechange.gate_error(TIME, {"a": VCM + 0.025 + ripple}, VCM, [0.66e-6], SPAN)
+    assert settled * 1e3 < 0.1
+    assert offset * 1e3 == pytest.approx(25, abs=0.1)
 
 
 def test_gate_error_takes_the_worse_gate_either_order():
     good, bad = gate_after(0.3e-6, 0.15, 20e-9), gate_after(0.3e-6, -0.15, 200e-9)
-    assert modechange.gate_error(TIME, {"a": good, "b": bad}, VCM, [0.66e-6])[1] == "b"
-    assert modechange.gate_error(TIME, {"a": bad, "b": good}, VCM, [0.66e-6])[1] == "a"
+    assert modechange.gate_error(TIME, {"a": good, "b": bad}, VCM, [0.66e-6], SPAN)[1] == "b"
+    assert modechange.gate_error(TIME, {"a": bad, "b": good}, VCM, [0.66e-6], SPAN)[1] == "a"
 
 
 def test_forward_and_reverse_junctions():
