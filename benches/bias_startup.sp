@@ -1,6 +1,8 @@
 Karif bias start-up on a supply ramp
 
 .include ../spice/karif_rx.spice
+* receive mode throughout, so the mode lines come from the stand-in
+.param control_view=0
 
 * supply ramp, 0 to vdd from 10 ns to 30 ns; op sees the dc value
 vvdd vdd 0 dc {vdd} pwl(0 0 10n 0 30n {vdd})

@@ -37,6 +37,7 @@ cbb_qn bb_qn 0 1p
 .nodeset v(xdut.xbias.nb)=0.34 v(xdut.xbias.nx)=0.73 v(xdut.xbias.sb)=0.074 v(xdut.xbias.pr)=0.71
 + v(xdut.xbias.ref)=0.37 v(xdut.xbias.fb)=0.46 v(xdut.vcm)=0.83 v(xdut.ib_ch_i)=0.34
 + v(xdut.ib_ch_q)=0.34 v(xdut.ib_lna)=0.49
++ v(xdut.en_test)={vdd_dig*test_mode} v(xdut.en_rx)={vdd_dig*(1-test_mode)}
 
 xdut rf_in lo_ip lo_in lo_qp lo_qn bb_ip bb_in bb_qp bb_qn iref inotch settle test tbus_p tbus_n clk rst_n
 + vdd vddd 0 karif_rx

@@ -1,6 +1,8 @@
 Karif headroom: Vds minus Vdsat of every saturated device, LO quad frozen in each state
 
 .include ../spice/karif_rx.spice
+* receive mode throughout, so the mode lines come from the stand-in
+.param control_view=0
 
 * analog supply
 vvdd vdd 0 {vdd}

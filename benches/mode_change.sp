@@ -1,6 +1,10 @@
-Karif mode_change: receive, test and back to receive with the LO running, TBUS at both ends of its range
+Karif mode_change: receive, test and back to receive with the LO quad frozen, TBUS at both ends of its range
 
 .include ../spice/karif_rx.spice
+* the mode changes or is selected, so test_control runs in kit cells
+.param control_view=1
+* The same aids as rx_isolation for the operating point with test_control in kit cells.
+.options rshunt=1e12 gminfactor=3
 .options reltol=1e-3
 
 * analog supply
@@ -9,19 +13,20 @@ vvdd vdd 0 {vdd}
 * antenna pin on 50 ohm, no RF
 rrf rf_in 0 50
 
-* quadrature LO, 0.4 V peak behind 50 ohm, as in rx_tran
-vlo_ip lo_ip_src 0 dc 0 sin(0 0.4 2.44e9 0 0 90)
-vlo_qp lo_qp_src 0 dc 0 sin(0 0.4 2.44e9 0 0 0)
-vlo_in lo_in_src 0 dc 0 sin(0 0.4 2.44e9 0 0 270)
-vlo_qn lo_qn_src 0 dc 0 sin(0 0.4 2.44e9 0 0 180)
-rlo_ip lo_ip_src lo_ip 50
-rlo_qp lo_qp_src lo_qp 50
-rlo_in lo_in_src lo_in 50
-rlo_qn lo_qn_src lo_qn 50
+* LO quad frozen with LOP high, each limiter's self-biased input held at a rail. With the LO
+* running, the timestep it needs makes test_control's kit cells cost about an hour a run.
+rlo_ip lo_ip 0 50
+rlo_in lo_in 0 50
+rlo_qp lo_qp 0 50
+rlo_qn lo_qn 0 50
+vfreeze_ip xdut.xlo_ip.in 0 0
+vfreeze_in xdut.xlo_in.in 0 {vdd}
+vfreeze_qp xdut.xlo_qp.in 0 0
+vfreeze_qn xdut.xlo_qn.in 0 {vdd}
 
-* SETTLE from the pin covers the LO start only, so test_control alone sequences settle
-* around both TEST changes
-vsettle settle_src 0 pwl(0 {vdd_dig} 0.28u {vdd_dig} 0.282u 0)
+* SETTLE stays low, so test_control alone sequences settle around both TEST changes
+vsettle settle_src 0 0
+.nodeset v(xdut.settle_sw)=0
 
 .include frontend_pins.spice
 
@@ -36,21 +41,24 @@ vsettle settle_src 0 pwl(0 {vdd_dig} 0.28u {vdd_dig} 0.282u 0)
 set wr_singlescale
 set wr_vecnames
 
-* TEST rises at 0.3 us and falls at 0.8 us
-* TBUS at the low and the high end of its range, 0.15 V either side of the receive-mode
-* mixer output common mode with the LO running (0.805 V at typ)
+* The hold after reset release ends near 0.39 us. TEST rises at 0.45 us and falls at 1.0 us.
+* TBUS sits 0.15 V below and above the mixer output common mode of the operating point.
+op
+let mixer_cm = (v(xdut.xch_i.mop) + v(xdut.xch_i.mon) + v(xdut.xch_q.mop) + v(xdut.xch_q.mon)) / 4
+print mixer_cm
+set mixer_cm_value = $&mixer_cm
 foreach index 1 2
   reset
   set end = low
-  let bus = 0.655
+  let bus = $mixer_cm_value - 0.15
   if $index = 2
     set end = high
-    let bus = 0.955
+    let bus = $mixer_cm_value + 0.15
   end
   let vdig = @vvddd[dc]
-  alter @vtest[pwl] = [ 0 0 0.3u 0 0.3001u $&vdig 0.8u $&vdig 0.8001u 0 ]
+  alter @vtest[pwl] = [ 0 0 0.45u 0 0.4501u $&vdig 1.0u $&vdig 1.0001u 0 ]
   alter vtbus dc=$&bus
-  tran 10p 1.3u 0 10p
+  tran 50p 1.6u 0 1n
   let test = v(test)
   let settle = v(xdut.settle_sw)
   let en_rx = v(xdut.en_rx)

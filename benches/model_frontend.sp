@@ -1,6 +1,8 @@
 Karif model comparison: whole front end, -40 dBm tone 1 MHz above a 2.44 GHz LO
 
 .include ../spice/karif_rx.spice
+* receive mode throughout, so the mode lines come from the stand-in
+.param control_view=0
 .options reltol=1e-3
 
 * analog supply

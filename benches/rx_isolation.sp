@@ -1,6 +1,8 @@
 Karif rx_isolation: antenna pin to LNA output at 2.45 GHz in receive and test modes
 
 .include ../spice/karif_rx.spice
+* the mode changes or is selected, so test_control runs in kit cells
+.param control_view=1
 
 * analog supply
 vvdd vdd 0 {vdd}
@@ -13,11 +15,10 @@ rrf rf_src rf_in 50
 .include frontend_frozen.spice
 
 * Test mode's operating point on the extracted channels fails Newton and gmin stepping unless
-* every node has a path to ground, the gmin steps are finer and the mode lines start near their levels.
-* The mode lines' guess follows test_mode, because with test_control a test-mode guess left the
+* every node has a path to ground and the gmin steps are finer. The guess for the mode lines in
+* frontend_pins.spice follows test_mode, because with test_control a test-mode guess left the
 * receive operating point at slow_cold failing every stepping method.
 .options rshunt=1e12 gminfactor=3
-.nodeset v(xdut.en_test)={vdd_dig*test_mode} v(xdut.en_rx)={vdd_dig*(1-test_mode)}
 
 .control
 set wr_singlescale

@@ -1,6 +1,8 @@
 Karif rx_psrr: 1 MHz supply ripple against conversion gain, LO quad frozen in each state
 
 .include ../spice/karif_rx.spice
+* receive mode throughout, so the mode lines come from the stand-in
+.param control_view=0
 
 * analog supply, which carries the ripple
 vvdd vdd 0 dc {vdd} ac 0

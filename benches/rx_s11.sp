@@ -1,6 +1,8 @@
 Karif rx_s11: input match at the antenna pin, LO quad frozen
 
 .include ../spice/karif_rx.spice
+* receive mode throughout, so the mode lines come from the stand-in
+.param control_view=0
 
 * analog supply
 vvdd vdd 0 {vdd}

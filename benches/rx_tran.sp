@@ -1,6 +1,8 @@
 Karif rx_tran: whole front end, -40 dBm tone 1 MHz above a 2.44 GHz LO
 
 .include ../spice/karif_rx.spice
+* receive mode throughout, so the mode lines come from the stand-in
+.param control_view=0
 * A looser reltol than the other benches runs three times faster. At typ it reads the gain
 * 0.13 dB below a run at 1e-4 and the image rejection within 1.2 dB.
 .options reltol=1e-3

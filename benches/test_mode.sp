@@ -1,6 +1,8 @@
 Karif test_mode: notch corner and in-band gain read through TBUS, against receive mode
 
 .include ../spice/karif_rx.spice
+* the mode changes or is selected, so test_control runs in kit cells
+.param control_view=1
 
 * analog supply
 vvdd vdd 0 {vdd}
@@ -22,9 +24,8 @@ imix_q xdut.xch_q.mon xdut.xch_q.mop dc 0 ac 0
 * The same aids as rx_isolation: test mode's operating point on the extracted channels fails
 * Newton and gmin stepping without a path to ground at every node and finer gmin steps, and
 * with test_control at fast_cold it failed every stepping method until the guess for the mode
-* lines followed test_mode.
+* lines in frontend_pins.spice followed test_mode.
 .options rshunt=1e12 gminfactor=3
-.nodeset v(xdut.en_test)={vdd_dig*test_mode} v(xdut.en_rx)={vdd_dig*(1-test_mode)}
 
 .control
 set wr_singlescale

@@ -1,6 +1,8 @@
 Karif twotone: whole front end, two tones 1.0 and 1.2 MHz above a 2.44 GHz LO
 
 .include ../spice/karif_rx.spice
+* receive mode throughout, so the mode lines come from the stand-in
+.param control_view=0
 .options reltol=1e-3
 
 * tone_dbm is the available power of each tone; tones=1 drops the 1.2 MHz tone

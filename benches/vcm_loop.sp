@@ -3,6 +3,8 @@ bias VCM follower loop gain
 .options method=gear reltol=1e-4
 
 .include ../spice/karif_rx.spice
+* receive mode throughout, so the mode lines come from the stand-in
+.param control_view=0
 
 * The loop is opened inside the whole front end, so VCM carries both channels' notch
 * replicas, triode devices, settle switches and wells, and the bias lines carry the

@@ -121,8 +121,8 @@ def read_wrdata(path):
 
 
 def plot_gain_frequency(run, values, out):
-    """Conversion gain against baseband frequency: the frozen channel's shape, set to the
-    transient conversion gain at 1 MHz at each corner."""
+    """Conversion gain against baseband frequency: the frozen channel's response from the Gm
+    input (the model bench's block run), set to the transient conversion gain at 1 MHz."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -130,9 +130,12 @@ def plot_gain_frequency(run, values, out):
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=110)
     gains = dict(values["gain"])
     for corner in CORNERS:
-        data = read_wrdata(Path(run) / "spec" / "notch" / f"{corner}_sample_1" / "notch_ac_state1.txt")
-        frequency = data["frequency"]
-        response = np.abs(data["hre"] + 1j * data["him"])
+        path = Path(run) / "spec" / "model" / corner / "model_channel_sweep_state1.txt"
+        table = np.loadtxt(path, skiprows=1)
+        if table.ndim != 2 or table.shape[1] != 7:
+            raise ValueError(f"{path}: expected frequency and three complex responses")
+        frequency = table[:, 0]
+        response = np.abs((table[:, 5] + 1j * table[:, 6]) / (table[:, 1] + 1j * table[:, 2]))
         at_1mhz = np.interp(1e6, frequency, response)
         axis.semilogx(frequency, gains[corner] + 20 * np.log10(response / at_1mhz), label=corner)
     axis.axvspan(2e3, 11e3, color="0.9", label="notch window")
@@ -164,16 +167,22 @@ def plot_corners(values, out):
     plt.close(figure)
 
 
-def plot_twotone(path, out):
-    """Output spectrum of the model with two tones, from the model bench's run folder."""
+def plot_twotone(path, out, window=(0.5e-6, 5.5e-6)):
+    """I output spectrum of the model with two tones, from the model bench's run folder."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     data = read_wrdata(path)
+    time = np.arange(window[0], window[1], 1e-9)
+    signal = np.interp(time, data["time"], data["bb_i"])
+    # The 5 us window holds whole periods of every tone and product, so no taper is needed.
+    spectrum = np.abs(np.fft.rfft(signal)) * 2 / len(signal)
+    frequency = np.fft.rfftfreq(len(signal), 1e-9)
     figure, axis = plt.subplots(figsize=(6.4, 3.2), dpi=110)
-    axis.plot(data["frequency"] / 1e6, data["level_dbv"], color="#204080")
+    axis.vlines(frequency / 1e6, -160, 20 * np.log10(spectrum + 1e-12), color="#204080")
     axis.set_xlim(0, 3)
+    axis.set_ylim(-160, 0)
     axis.set_xlabel("Baseband frequency (MHz)")
     axis.set_ylabel("I output (dBV)")
     axis.grid(True, alpha=0.3)
@@ -195,7 +204,6 @@ def main():
     parser.add_argument("run", help="sign-off folder of signoff/karif.toml, such as build/signoff/karif")
     parser.add_argument("--config", default="signoff/karif.toml")
     parser.add_argument("--doc", default="doc")
-    parser.add_argument("--twotone", help="two-tone spectrum written by the model bench")
     arguments = parser.parse_args()
 
     run = Path(arguments.run)
@@ -204,8 +212,7 @@ def main():
     update_datasheet(Path(arguments.doc) / "datasheet.md", results_table(specs, values))
     plot_gain_frequency(run, values, Path(arguments.doc) / "gain_frequency.png")
     plot_corners(values, Path(arguments.doc) / "corners.png")
-    if arguments.twotone:
-        plot_twotone(arguments.twotone, Path(arguments.doc) / "model_twotone.png")
+    plot_twotone(run / "spec" / "model" / "typ" / "model_twotone_35.txt", Path(arguments.doc) / "model_twotone.png")
 
 
 if __name__ == "__main__":

@@ -208,6 +208,22 @@ def notch_junctions(table):
     return junctions
 
 
+# TBUS ends against the receive-mode mixer output common mode, in V
+TBUS_OFFSETS = {"low": -0.15, "high": 0.15}
+TBUS_TOLERANCE = 0.005
+
+
+def tbus_offset(table, first_change):
+    """Mean TBUS less the mixer output common mode, in receive mode before the first TEST change."""
+    time = table["time"]
+    before = (time > 0.5 * first_change) & (time < first_change)
+    if not np.any(before):
+        raise MeasurementError("no samples in receive mode before the first TEST change")
+    bus = (table["tbus_p"][before] + table["tbus_n"][before]) / 2
+    mixer = sum(table[f"mixer_{channel}_{side}"][before] for channel in ("i", "q") for side in ("p", "n")) / 4
+    return float(np.mean(bus - mixer))
+
+
 def mode_change(*runs):
     """Gate recovery at each settle release and the largest forward junction voltage, over
     runs with TBUS at each end of its range (named low and high, in that order)."""
@@ -218,6 +234,10 @@ def mode_change(*runs):
         time = table["time"]
         level = float(np.max(table["supply"]))
         changes, opens = modechange.releases(time, table["test"], table["settle"], level)
+        offset = tbus_offset(table, changes[0])
+        if abs(offset - TBUS_OFFSETS[end]) > TBUS_TOLERANCE:
+            raise MeasurementError(f"TBUS {end} sits {offset * 1e3:.1f} mV from the mixer output common mode, "
+                                   f"not {TBUS_OFFSETS[end] * 1e3:.0f} mV")
         modechange.check_settle_held(time, table["settle"], {"en_rx": table["en_rx"], "en_test": table["en_test"]}, level)
         gates = {f"gate_{channel}_{side}": table[f"gate_{channel}_{side}"] for channel in ("i", "q") for side in ("p", "n")}
         error, _ = modechange.gate_error(time, gates, table["vcm"], opens, GATE_SPAN)

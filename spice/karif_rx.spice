@@ -1,12 +1,30 @@
 * Karif receive front end, top level
 .include inductor_q10.spice
 
+* receive-mode stand-in for test_control
+.subckt mode_inverter a y vddd vss
+xmn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xmp y a vddd vddd sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1
+.ends mode_inverter
+
 .subckt karif_rx RF_IN LO_IP LO_IN LO_QP LO_QN BB_IP BB_IN BB_QP BB_QN IREF INOTCH SETTLE TEST TBUS_P
 + TBUS_N CLK RST_N VDD VDDD VSS
 
 * mode controller on VDDD
 * SPICE node names ignore case, so the switch line is settle_sw rather than the port's own name.
+* Every deck sets control_view. Its 600 kit-cell transistors make a transient with the LO running
+* about ten times slower, so decks that stay in receive mode take the mode lines from the pins
+* through the inverters below, which give the controller's own receive-mode lines
+* (en_rx high, en_test low, settle = SETTLE) once its hold after reset has ended.
+.if (control_view == 1)
 xcontrol TEST SETTLE CLK RST_N en_rx en_test settle_sw VDDD VSS test_control
+.else
+xtest_b TEST test_b VDDD VSS mode_inverter
+xen_test test_b en_test VDDD VSS mode_inverter
+xen_rx en_test en_rx VDDD VSS mode_inverter
+xsettle_b SETTLE settle_b VDDD VSS mode_inverter
+xsettle settle_b settle_sw VDDD VSS mode_inverter
+.endif
 * estimated wire loads: each control line runs to both channels
 cw_en_rx en_rx VSS 40f
 cw_en_test en_test VSS 40f

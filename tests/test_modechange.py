@@ -114,9 +114,19 @@ def test_bench_figures_from_cases():
     assert result["hold_high_2_ns"] == pytest.approx(360, abs=0.1)
 
 
-def test_bench_takes_the_worse_run_either_order():
+def test_swapped_tbus_ends_are_refused():
     low, high = cases()
-    assert figures.mode_change(high, low)["forward_mv"] == pytest.approx(figures.mode_change(low, high)["forward_mv"])
+    with pytest.raises(MeasurementError, match="TBUS low sits 150.0 mV"):
+        figures.mode_change(high, low)
+
+
+def test_tbus_left_near_the_common_mode_is_refused():
+    # a deck whose TBUS setting failed and left it 36 mV above the mixer output
+    low, high = cases()
+    high.columns["tbus_p"] = high.columns["mixer_i_p"] + 0.036
+    high.columns["tbus_n"] = high.columns["mixer_i_n"] + 0.036
+    with pytest.raises(MeasurementError, match="TBUS high sits 36.0 mV"):
+        figures.mode_change(low, high)
 
 
 def test_bench_refuses_a_missing_column():
