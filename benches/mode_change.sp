@@ -41,7 +41,7 @@ vsettle settle_src 0 0
 set wr_singlescale
 set wr_vecnames
 
-* The hold after reset release ends near 0.39 us. TEST rises at 0.45 us and falls at 1.0 us.
+* The hold after reset release ends at 369 ns. TEST rises at 0.45 us and falls at 1.0 us.
 * TBUS sits 0.15 V below and above the mixer output common mode of the operating point.
 op
 let mixer_cm = (v(xdut.xch_i.mop) + v(xdut.xch_i.mon) + v(xdut.xch_q.mop) + v(xdut.xch_q.mon)) / 4

@@ -1,6 +1,7 @@
 """Model bench: block runs, fit, OpenVAF model, two tones on the model, one transistor transient."""
 
 import os
+from concurrent.futures import ThreadPoolExecutor
 import re
 import subprocess
 import sys
@@ -234,10 +235,15 @@ def main():
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
         vdd = float(environment("SIGNOFF_VDD"))
-        seconds = {}
+        started = os.times()
+
+        # The comparison transient is the longest run, so it starts first beside the block runs.
+        # The fit never reads its output.
+        pool = ThreadPoolExecutor(max_workers=1)
+        comparison_run = pool.submit(simulate, "model_frontend", folder, header, netlist)
 
         for deck in ("model_rf", "model_channel_ac", "model_mixer", "model_im3"):
-            seconds[deck] = simulate(deck, folder, header, netlist)
+            simulate(deck, folder, header, netlist)
         parameters, readings = fit(folder, vdd)
         (folder / "model_card.spice").write_text(model_fit.model_card("karif_fit", parameters))
         for name, value in sorted(parameters.items()):
@@ -251,15 +257,15 @@ def main():
         if compiled.returncode != 0 or not (folder / "karif_rx.osdi").is_file():
             raise SimulationError(f"openvaf failed, see {folder / 'openvaf.log'}")
 
-        seconds["model_twotone"] = simulate("model_twotone", folder, header)
+        simulate("model_twotone", folder, header)
         model, model_gains = model_figures(folder)
         for name, value in model.items():
             emit(name, value)
         for name, value in model_gains.items():
             emit(f"model_gain_{name}_db", value)
 
-        # the comparison run is read here and nowhere in the fit
-        seconds["model_frontend"] = simulate("model_frontend", folder, header, netlist)
+        comparison_run.result()
+        pool.shutdown()
         transistors = figures.rx_tran(table(folder, "model_frontend.txt"))
         errors = [abs(model_gains[name] - transistors[f"gain_{name}_db"]) for name in model_fit.CHANNELS]
         emit("transistor_gain_db", transistors["gain_db"])
@@ -273,9 +279,9 @@ def main():
             emit(f"transistor_rf_gain_{name}_db", figures.db(running))
             emit(f"fitted_rf_gain_{name}_db", figures.db(parameters[f"rf_gain_{name}"]))
 
-        for deck, spent in seconds.items():
-            print(f"cpu {deck}: {spent:.0f} s")
-        emit("cpu_minutes", sum(seconds.values()) / 60)
+        finished = os.times()
+        spent = finished.children_user + finished.children_system - started.children_user - started.children_system
+        emit("cpu_minutes", spent / 60)
     except (MeasurementError, SimulationError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

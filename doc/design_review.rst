@@ -8,7 +8,8 @@ comes from a second reading of the plan. Cases 9 to 13 come from a reading of th
 channel layout, the model, test_control and the CI budget) against the first cut. Cases 14 to 19 come from
 a reading of the changes made after the first cut (more gain ahead of the Gm stage, a tracking bias, the
 quadrature work and the bench changes), and the reviewer backed each with hand figures and small ngspice
-decks of its own.
+decks of its own. Cases 20 to 23 come from a reading of the change that gave ``karif_rx`` two views of the
+mode controller and froze the LO in the mode-change bench.
 
 .. list-table::
    :header-rows: 1
@@ -57,8 +58,9 @@ decks of its own.
      - The mode controller closes the settle switches before each change, breaks before it makes, and
        holds them for 16 CLK cycles after it. TBUS dc is bounded to within 0.15 V of the mixer output
        common mode as a datasheet condition.
-     - A mode-change bench in both directions with TBUS at both ends of its range comes with test_control,
-       with its self-checking bench on the settle sequence. Not built yet, listed in ``signoff/pending``
+     - ``mode_change_recovery`` and ``mode_change_junctions`` (bench ``mode_change``, both directions, TBUS
+       0.15 V either side of the mixer output, test_control in kit cells, LO quad frozen) at every corner, and
+       ``control_bench`` on the settle sequence
    * - 5
      - LO limiter at slow_cold. Minimum-length thresholds at ss and -20 C add up to about 1.13 V against
        a 1.08 V supply, so the self-biased inverter idles below threshold and a small LO never switches
@@ -104,8 +106,10 @@ decks of its own.
      - high
      - While RST_N is low the mode controller's outputs follow the pins, and the 16-cycle settle hold starts
        when reset releases. The small-signal decks hold RST_N low.
-     - Every small-signal row once test_control replaces the mode inverters in ``karif_rx``, and the
-       controller's own bench on the reset pass-through. Not built yet, listed in ``signoff/pending``
+     - ``rx_isolation`` and ``test_mode`` at every corner with test_control in kit cells and RST_N low, and
+       ``control_bench``, which checks the reset pass-through on the RTL and on the gate netlist. The
+       receive-only small-signal decks read the same figures with the controller and with the inverter view
+       at typ and slow_cold (``doc/failures/transient-logic-cost.md``)
    * - 10
      - Model gain from the frozen .ac. At ff, 1.08 V, 85 C, 2/pi times the RF gain times the frozen gain reads
        29.3 dB where the transient reads 27.6 dB, so the model would miss its 1 dB row; fitting the gain to
@@ -113,7 +117,8 @@ decks of its own.
      - high
      - The mixer's conversion factor comes from a short transient of one channel with its quad driven by a
        limiter, and the comparison with the transistors is a separate run that the fit never reads.
-     - ``model_gain`` at every corner. Not built yet, listed in ``signoff/pending``
+     - ``model_gain`` at every corner (bench ``model``, whose fit reads a 10 and 25 MHz transient of one
+       channel with limiters on its quad, ``doc/model.md``)
    * - 11
      - Split coupling caps fail LVS. LVS merges parallel cap_cmim devices by area and perimeter, so a common
        centroid split of one 100 um cap misses the single schematic device by over 40%.
@@ -128,8 +133,9 @@ decks of its own.
      - No multi-microsecond transistor run in the model bench, the transistor comparison in its own short
        run, the model's fault aimed at the model bench, and each addition timed. Long runs (the two-tone,
        the crossings, mismatch at the hot and fast corners) are make targets outside CI.
-     - ``.ci/run`` prints its own time and the README records it. The model and mode-change parts are not
-       built yet
+     - ``.ci/run`` prints its own time and the README records it with the run. The model bench costs about
+       one rx_tran a corner and the mode-change bench runs with the LO quad frozen, because the controller's
+       kit cells at the LO's time step would cost an hour a run
    * - 13
      - Probed inner nets under a layout fault. The notch, rx_psrr, rx_nf and rx_tran benches read mixer
        outputs, Gm gates and baseband gates, which a planted layout fault would leave unreachable unless
@@ -200,3 +206,34 @@ decks of its own.
        gates, because the baseband stage's own offset under mismatch reaches 12.5 mV at its output, which a
        check there would take for a stored tone.
      - ``tests/test_settle.py`` known-answer cases, and ``rx_tran`` at every corner
+   * - 20
+     - The mode-change post never checked where TBUS sat. A deck whose TBUS setting failed left the high
+       run at the default 0.84 V, 36 mV above the mixer output, and both rows would still have passed.
+     - medium
+     - The post takes TBUS less the mixer output common mode in receive mode before the first change and
+       refuses a run that is not 0.15 V below or above it within 5 mV.
+     - ``tests/test_modechange.py`` (a swapped pair and a TBUS left 36 mV off must fail), and ``mode_change``
+       at every corner
+   * - 21
+     - No run has test_control in kit cells together with the LO running. The receive-mode transients take
+       their mode lines from the inverter view while the real controller would also be clocking.
+     - medium
+     - Not fixed. A 1.5 us rx_tran with the controller in kit cells takes about 65 minutes. The controller's
+       lines in those decks equal the inverter view's (its hold after reset ends at 369 ns, SETTLE at 0.4 us),
+       and ``mode_change`` runs the controller in a whole-front-end transient at every corner with the quad
+       frozen.
+     - Listed in ``signoff/pending`` (``controller_with_running_lo``)
+   * - 22
+     - Break-before-make around reset. With RST_N low the enables follow TEST directly, and if TEST changes
+       within two clocks after the release the enables swap at the hand-over with no cycle of both low, while
+       settle is closed.
+     - low
+     - Not fixed. The settle switches are closed through the hand-over, so the baseband gates are held; the
+       exposure is the overlap of both enables during a swap.
+     - Listed in ``signoff/pending`` (``control_reset_handover``)
+   * - 23
+     - Documents described the mode-change bench with the LO running and the hold after reset ending near
+       0.39 us, where it ends at 369 ns.
+     - low
+     - ``doc/test_mode.md``, the deck and the failure note were rewritten against the deck.
+     - Read against ``benches/mode_change.sp``

@@ -8,7 +8,7 @@ In test mode the front end hands its notch inputs to the tester. TEST high makes
 |---|---|
 | TEST | High for test mode. It is asynchronous, and test_control synchronises it |
 | RF_IN | 50 ohm to ground |
-| TBUS_P, TBUS_N | Each through 50 ohm, dc within 0.15 V of the mixer output common mode (0.655 to 0.955 V, centred on the 0.805 V of typ with the LO running), differential signal on top |
+| TBUS_P, TBUS_N | Each through 50 ohm, dc within 0.15 V of the mixer output common mode (0.805 V at typ with the LO running, 0.68 to 0.92 V over the corners with the quad frozen), differential signal on top |
 | BB_IP, BB_IN, BB_QP, BB_QN | Read differentially, each with at most 1 pF of load |
 | CLK, RST_N | 44 MHz, RST_N high, so that test_control runs its mode sequence |
 | SETTLE | Low |
@@ -35,11 +35,13 @@ The bench `test_mode` (`benches/test_mode.sp`) runs the whole front end with RST
 
 ## Mode changes
 
-A change of mode moves each notch input by the difference between TBUS and the mixer output common mode, and the coupling caps pass that step to the baseband gates. test_control closes the settle switches before it swaps the enables and holds them 16 cycles, so the gates are back at VCM when the switches open (design review case 4). The bench `mode_change` (`benches/mode_change.sp`) runs the whole front end with the LO running, from receive to test at 0.3 us and back at 0.8 us, once with TBUS at 0.655 V and once at 0.955 V. Its post reads each settle release from the controller's `settle_sw` line, averages every baseband gate over 20 LO periods from the release (the gates carry about 25 mV of LO ripple, which the baseband stage does not pass), and takes the worst distance from VCM. It also takes the largest forward voltage over the whole run across every junction of both notches: the triode, settle and replica PMOS against their n-well at VCM, and the transmission and test gates against VDD and VSS.
+A change of mode moves each notch input by the difference between TBUS and the mixer output common mode, and the coupling caps pass that step to the baseband gates. test_control closes the settle switches before it swaps the enables and holds them 16 cycles, so the gates are back at VCM when the switches open (design review case 4). The bench `mode_change` (`benches/mode_change.sp`) runs the whole front end with test_control in kit cells, from receive to test at 0.45 us and back at 1.0 us, once with TBUS 0.15 V below the mixer output common mode and once 0.15 V above it. The LO quad is frozen, each limiter's input held at a rail, because with the LO running the controller's 600 transistors at a 10 ps step cost about an hour a run (doc/failures/transient-logic-cost.md). The deck reads the common mode from its own operating point, and the post refuses a run whose TBUS does not sit 0.15 V from it within 5 mV. At typ the frozen common mode reads 0.804 V against 0.805 V with the LO running. The other corners were not compared with the LO running.
+
+The post reads each settle release from the controller's `settle_sw` line, averages every baseband gate over 8.2 ns from the release, and takes the worst distance from VCM. It also takes the largest forward voltage over the whole run across every junction of both notches: the triode, settle and replica PMOS against their n-well at VCM, and the transmission and test gates against VDD and VSS.
 
 We hold the junctions to 0.3 V. At 85 C the kit's junction model gives 0.5 nA for the triode and settle switch on one baseband gate at that voltage, which would take 30 us to move the gate by 1 mV, and 12 nA for the largest receive-gate PMOS, whose node is driven. Each further 0.1 V multiplies those currents by 5 to 14.
 
-The TBUS window is fixed from the typ common mode. The frozen-quad common mode ranges from 0.68 V at slow_hot to 0.92 V at fast_cold, so at slow_hot the top of the window lies about 0.27 V above the mixer output. The bench keeps the typ window at every corner, because a tester can't know a part's corner.
+The frozen-quad common mode ranges from 0.68 V at slow_hot to 0.92 V at fast_cold, so TBUS follows it at each corner, as the datasheet's condition is written. A fixed window taken from typ (0.655 to 0.955 V) would put TBUS 0.27 V above the mixer output at slow_hot. That case was not run.
 
 ## Results
 
@@ -54,11 +56,12 @@ Every run is on the whole front end with the channel simulated from its extracte
 
 I and Q read the same to the fourth digit. The typ and slow_hot runs used the earlier fixed guess for the mode lines, which converged there, and the others the guess that follows the mode. A guess changes only how the operating point is found.
 
-The mode-change figures so far come from one run at typ (mc_typ_standin2, extracted channel) with the mode inverters in place of test_control, where the deck drove the SETTLE pin itself from 20 ns before each TEST change to 0.36 us after it. Both enables then moved with settle closed.
+The mode-change figures with test_control in kit cells come from single-corner runs (`signoff sim`, extracted channel, LO quad frozen):
 
-| TBUS | Gate error at release (mV) | Largest forward voltage (mV) | Settle hold after TEST (ns) |
-|---|---|---|---|
-| 0.655 V | 0.31 | 83 | 362, 362 |
-| 0.955 V | 0.31 | 98 | 362, 362 |
+| Run | Corner | Mixer common mode (V) | Gate error at release (mV) | Largest forward voltage (mV) | Settle hold after TEST (ns) |
+|---|---|---|---|---|---|
+| mc2_typ | typ | 0.804 | 0.19 | 86 | 465, 461 |
+| mc2_slow_hot | slow_hot | 0.682 | 0.46 | 82 | 466, 461 |
+| mc2_fast_cold | fast_cold | 0.921 | 0.14 | 85 | 465, 460 |
 
-The same bench with test_control in kit cells, where the controller alone sequences settle, had not finished its first transient after 40 CPU-minutes at typ (run mc_typ_logic), so its rows stay open. The stand-in run took 13.2 CPU-minutes.
+The hold runs from the TEST edge to the release: up to three cycles through the synchroniser, the drop and break cycles, then 16 cycles. An earlier run at typ with the LO running (mc_typ_standin2) had the mode inverters in place of test_control and drove the SETTLE pin itself from 20 ns before each TEST change to 0.36 us after it, with TBUS at 0.655 and 0.955 V. It read 0.31 mV at both releases and 83 and 98 mV of forward voltage, close to the frozen runs.

@@ -7,6 +7,6 @@ Twelve rx_tran runs and four model comparisons at an hour each do not fit a CI r
 - `control_view=1`: test_control as its synthesised kit cells. rx_isolation, test_mode and mode_change use it, because they select or change the mode.
 - `control_view=0`: five inverters give en_rx = not TEST, en_test = TEST and settle = SETTLE, which are the controller's own lines in receive mode once its hold after reset has ended. The decks that stay in receive mode use it (rx_tran, rx_s11, rx_nf, rx_psrr, vcm_loop, bias_startup, the model's decks and the records outside CI).
 
-In rx_tran the two views give the same lines: RST_N releases at 20 ns, the controller's hold ends near 0.39 us and SETTLE releases at 0.4 us. The controller's runs on the kit cells at typ and slow_cold read the same s11, noise figure, supply rejection and isolation as the stand-in within 0.02 dB. The mode-change bench, which needs the logic acting in the transient, runs with the LO quad frozen, so its time step follows the clock edges and not the LO (mode-change-transient-time.md).
+In rx_tran the two views give the same lines: RST_N releases at 20 ns, the controller's hold ends at 369 ns and SETTLE releases at 0.4 us. The controller's runs on the kit cells at typ and slow_cold read the same s11, noise figure, supply rejection and isolation as the stand-in within 0.02 dB. The mode-change bench, which needs the logic acting in the transient, runs with the LO quad frozen, so its time step follows the clock edges and not the LO (mode-change-transient-time.md).
 
 A co-simulation of the same gate netlist in Icarus through d_cosim was tried for the transient decks. The bridges gave 0 V on every output at the operating point, and after the first mode change the clock no longer reached the Verilog side, so it was dropped.
