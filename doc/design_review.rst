@@ -135,7 +135,8 @@ mode controller and froze the LO in the mode-change bench.
        the crossings, mismatch at the hot and fast corners) are make targets outside CI.
      - ``.ci/run`` prints its own time and the README records it with the run. The model bench costs about
        one rx_tran a corner and the mode-change bench runs with the LO quad frozen, because the controller's
-       kit cells at the LO's time step would cost an hour a run
+       kit cells at the LO's time step would cost an hour a run. The run at commit 257c37c took 2,587 s, over
+       the aim, 990 s of it in the faults (``doc/failures/ci-time.md``, listed in ``signoff/pending``)
    * - 13
      - Probed inner nets under a layout fault. The notch, rx_psrr, rx_nf and rx_tran benches read mixer
        outputs, Gm gates and baseband gates, which a planted layout fault would leave unreachable unless

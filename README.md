@@ -20,40 +20,53 @@ The channel (mixer, notch and baseband stage) is drawn in Magic by `layout/chann
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of main on 2026-12-22, which ran `signoff run signoff/channel.toml` (SIGNOFF PASS) and `signoff run signoff/karif.toml` over the four corners of the specification. In every deck the channel is its Magic extraction, with the parallel fingers merged back into kit devices and every wiring capacitance kept (`doc/failures/extracted-finger-devices.md`). The switch, LNA, limiters and bias are schematics. The noise figure is an estimate from `.noise`, as the specification defines it. The model rows were not part of that run.
+The figures below come from `.ci/run` on a clean clone of main (commit 257c37c, 2026-12-22), which ran `signoff run signoff/channel.toml` (SIGNOFF PASS) and `signoff run signoff/karif.toml` over the four corners of the specification. Every row passed there, and the run failed on one planted fault, whose row errored at typ instead of failing (below). In every deck the channel is its Magic extraction, with the parallel fingers merged back into kit devices and every wiring capacitance kept (`doc/failures/extracted-finger-devices.md`). The switch, LNA, limiters and bias are schematics. test_control is its synthesised netlist of kit cells in the decks that select or change the mode, and the decks that stay in receive mode take its lines from five inverters (`doc/failures/transient-logic-cost.md`). The noise figure is an estimate from `.noise`, as the specification defines it. The datasheet (`doc/datasheet.md`) gives every row at every corner.
 
-| Row | Limit | Worst over corners | Where | Status |
-|---|---|---|---|---|
-| Noise figure at 1 MHz, double sideband (estimate) | at most 7 dB | 5.72 dB (4.61 dB at typ) | slow_hot | met |
-| S11, 2.40 to 2.48 GHz | at most -10 dB | -20.0 dB | fast_cold | met |
-| Conversion gain at 1 MHz | at least 24 dB | 28.07 dB (30.23 dB at typ) | slow_hot | met |
-| Conversion gain, stretch | at least 30 dB | 28.07 dB | slow_hot | missed (stretch) |
-| In-channel IIP3, from the model | at least -20 dBm | | | not yet in a CI run; `doc/model.md` |
-| DC notch corner, 20 mismatch samples at each corner | 2 to 11 kHz | 3.71 kHz (3.71 to 5.80 kHz) | slow_hot | met |
-| Supply ripple rejection at 1 MHz, 8 mismatch samples | at least 35 dB | 51.1 dB | typ | met |
-| Supply ripple rejection at 1 MHz, every corner | at least 35 dB | 49.0 dB | slow_cold | met |
-| Power | at most 18 mW at typ | 14.6 mW | typ | met |
-| Test-mode isolation at 2.45 GHz, stretch | at least 25 dB | 29.8 dB | fast_cold | met (stretch) |
-| Image rejection of an upper-sideband tone, typ | at least 25 dB | 85.6 dB | typ | met |
-| Image rejection, every corner | at least 25 dB | 85.6 dB | typ | met |
-| Image rejection, 8 mismatch samples at typ (own row) | at least 25 dB | 30.5 dB | typ sample 3 | met |
-| LO limiter start-up after the supply ramp | at most 100 ns | 20.6 ns | slow_hot | met |
-| LO limiter self-bias loop phase margin | at least 45 deg | 81.1 deg | slow_cold | met |
-| VCM follower loop phase margin (own row) | at least 45 deg | 76.8 deg | typ | met |
-| Bias start-up after the supply ramp (own row) | at most 2000 ns | 1398 ns | slow_cold | met |
-| Channel frozen gain, extracted channel alone (own row, `channel.toml`) | at least 16.6 dB | 18.67 dB | slow_hot | met |
+| Row | Limit | Worst over corners | Where | Source | Status |
+|---|---|---|---|---|---|
+| Noise figure at 1 MHz, double sideband (estimate) | at most 7 dB | 5.72 dB (4.61 dB at typ) | slow_hot | transistors | met |
+| S11, 2.40 to 2.48 GHz | at most -10 dB | -20.0 dB | fast_cold | transistors | met |
+| Conversion gain at 1 MHz | at least 24 dB | 28.07 dB (30.24 dB at typ) | slow_hot | transistors | met |
+| Conversion gain, stretch | at least 30 dB | 28.07 dB | slow_hot | transistors | missed (stretch) |
+| In-channel IIP3 | at least -20 dBm | -16.98 dBm (-16.64 dBm at typ) | slow_cold | model | met |
+| DC notch corner, 20 mismatch samples at each corner | 2 to 11 kHz | 3.71 kHz (3.71 to 5.80 kHz) | slow_hot | transistors | met |
+| Supply ripple rejection at 1 MHz, 8 mismatch samples | at least 35 dB | 51.0 dB | typ | transistors | met |
+| Supply ripple rejection at 1 MHz, every corner | at least 35 dB | 49.0 dB | slow_cold | transistors | met |
+| Power | at most 18 mW at typ | 14.6 mW | typ | transistors | met |
+| Test-mode isolation at 2.45 GHz, stretch | at least 25 dB | 29.8 dB | fast_cold | transistors | met (stretch) |
+| Image rejection of an upper-sideband tone, typ | at least 25 dB | 91.7 dB | typ | transistors | met |
+| Image rejection, every corner | at least 25 dB | 82.7 dB | fast_cold | transistors | met |
+| LO limiter start-up after the supply ramp | at most 100 ns | 20.6 ns | slow_hot | transistors | met |
+| LO limiter self-bias loop phase margin | at least 45 deg | 81.1 deg | slow_cold | transistors | met |
+| Model against transistors, conversion gain at 1 MHz | at most 1 dB | 0.53 dB | slow_hot | model and transistors | met |
+| test_control bench, reset test, routing violations | 0 each | 0, 0, 0 | one run | RTL, gates, routed block | met |
+| test_control setup slack, slow and fast, 5% derate | at least 0 ns | 19.78 ns, 21.36 ns | one run | routed block | met |
+| test_control hold slack, slow and fast, 5% derate | at least 0 ns | 0.561 ns, 0.116 ns | one run | routed block | met |
+| VCM follower loop phase margin (own row) | at least 45 deg | 76.8 deg | typ | transistors | met |
+| Bias start-up after the supply ramp (own row) | at most 2000 ns | 1398 ns | slow_cold | transistors | met |
+| Image rejection, 8 mismatch samples at typ (own row) | at least 25 dB | 28.6 dB | typ sample 6 | transistors | met |
+| Test mode against receive mode, notch corner (own row) | at most 0.2% | 0.0093% | slow_cold | transistors | met |
+| Test mode against receive mode, gain at 1 MHz (own row) | at most 0.03 dB | 0.0012 dB | fast_cold | transistors | met |
+| Baseband gates at each settle release after a mode change (own row) | at most 20 mV from VCM | 0.46 mV | slow_hot | transistors, logic in kit cells | met |
+| Forward voltage of any notch junction over both mode changes (own row) | at most 300 mV | 86 mV | typ | transistors, logic in kit cells | met |
+| Channel frozen gain, extracted channel alone (own row, `channel.toml`) | at least 16.6 dB | 18.67 dB | slow_hot | transistors | met |
 
 The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and fast_cold (ff, 1.32 V, -20 C), with the resistor and capacitor corners that match. The input switch adds 0.074 to the noise factor at typ and 0.118 at slow_hot (bench rx_nf, figure `switch_noise_factor`).
 
-rx_psrr takes the conversion gain as 2/pi times the LNA's RF gain and the frozen channel gain. That reads up to 1.75 dB above the transient gain (seen at ff, 1.08 V, 85 C), so the rejection figures above may be up to 1.75 dB optimistic until the model's channel transient gives the conversion factor.
+The model (`model/karif_rx.va`, `doc/model.md`) takes every parameter from block runs at the same corner and reads 0.32 to 0.53 dB above the transistors' conversion gain. Its IIP3 of -16.64 dBm at typ is about 1 dB above the -17.55 dBm of the transistor two-tone run (`make twotone`), because it carries no third-order term of the LNA or of the switching quad. rx_psrr takes the conversion gain as 2/pi times the LNA's RF gain and the frozen channel gain. The model bench's transient at typ read the RF gain to the Gm input 0.53 dB lower with the quads running than the frozen .ac, so the rejection figures may be optimistic by about that much.
 
 The drawn channel is 709.6 by 127.0 um (90,169 um2) with 2,189 fF of extracted wiring. It has zero errors in the kit's KLayout DRC deck and matches its schematic in LVS. Its frozen gain from the Gm gates to the baseband pins reads 19.34, 18.67 and 19.81 dB on the extraction at typ, slow_hot and fast_cold (`signoff/channel.toml`). The floorplan and matching are described in `doc/channel_layout.md`.
 
-Three planted faults guard the work. `tests/faults/control_hold_short.patch` shortens the settle hold of test_control by one cycle, and control_bench catches it (`doc/test_control.md`). `tests/faults/quad_drain_on_mon.patch` moves one quad drain in `layout/channel.tcl`, and the channel gain row catches it on the extraction (about -6 dB). `tests/faults/lna_source_inductor.patch` enters the LNA source inductor ten times too large, and the s11 row catches it at every corner (about -3.5 dB).
+Four planted faults guard the work, each a patch that signoff applies to a copy:
 
-The behavioural model and its bench are described in `doc/model.md`, with single-corner runs at typ, slow_hot and fast_cold (model IIP3 -16.50 to -16.73 dBm, gain error 0.32 to 0.53 dB). The model bench costs 9.3 to 11.3 CPU-minutes a corner, most of it in its one whole-front-end transient. `tests/faults/channel_q_bias.patch` wires channel Q to channel I's bias line, and the model_gain row catches it at typ (5.98 dB).
+| Patch | Slip | Caught by |
+|---|---|---|
+| `tests/faults/quad_drain_on_mon.patch` | One quad drain on the wrong mixer output in `layout/channel.tcl` | channel_gain on the extraction |
+| `tests/faults/lna_source_inductor.patch` | LNA source inductor entered as 5.7 nH | s11 at every corner |
+| `tests/faults/channel_q_bias.patch` | Channel Q wired to channel I's bias line | model_gain |
+| `tests/faults/control_hold_short.patch` | Settle hold of test_control one cycle short | control_bench |
 
-Rows that are not met stand in `signoff/pending` with their reasons, and CI prints that list.
+Open items stand in `signoff/pending` with their reasons, and CI prints that list: no run has test_control in kit cells together with the LO running, and a TEST change within two clocks of the reset release swaps the enables with settle closed but no break cycle (`doc/design_review.rst`, cases 21 and 22).
 
 ## Use
 
@@ -62,9 +75,9 @@ python3 -m pip install -r requirements.txt && make rx_tran
 make test
 ```
 
-The first command installs the two Python packages that the measurements and their tests import, and runs the main job, a transient of the whole front end at the typical corner (a -40 dBm tone 1 MHz above a 2.44 GHz LO). The second runs the measurement tests and then the whole sign-off.
+The first command installs the Python packages that the measurements, their tests and the datasheet plots import (NumPy, pytest, Matplotlib), and runs the main job, a transient of the whole front end at the typical corner (a -40 dBm tone 1 MHz above a 2.44 GHz LO). The second runs the measurement tests and then the whole sign-off.
 
-The project needs ngspice, xschem, Magic, KLayout, Icarus Verilog, Yosys with its slang frontend, OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), make, Python 3.11 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and the `signoff` command. `signoff` judges every row of the specification at every corner. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs ngspice, xschem, Magic, KLayout, Icarus Verilog, Yosys with its slang frontend, OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), OpenVAF, make, Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and the `signoff` command. `signoff` judges every row of the specification at every corner. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Records outside CI
 
@@ -76,6 +89,8 @@ Runs too long for CI are make targets, each with its own configuration beside th
 | `make crossings` | Each block's shortest bench, rx_nf, rx_tran, bias_startup and the headroom bench at the crossings of the specification's ranges | `doc/crossings.md` |
 | `make irr_samples` | rx_tran with 8 mismatch samples at slow_hot and at fast_cold, then the worst image rejection | `doc/irr_samples.md` |
 
+The datasheet's results table and plots are written by `python3 -m karif.datasheet build/signoff/karif` from the folder of a whole sign-off run.
+
 ## Layout of the project
 
 | Folder | Holds |
@@ -83,6 +98,7 @@ Runs too long for CI are make targets, each with its own configuration beside th
 | `xschem/` | One schematic and symbol for each cell, and the xschemrc that adds them to the kit's |
 | `spice/` | The top level `karif_rx.spice` and the lumped Q = 10 inductor |
 | `layout/` | `channel.tcl` for Magic, the EXTBlock step, the finger merge of the extraction and the PNG renderer |
+| `model/` | The Verilog-A model of the whole front end, compiled by OpenVAF in the model bench |
 | `rtl/`, `tb/` | test_control and its Icarus testbenches |
 | `flow/` | The OpenROAD-flow-scripts configuration of test_control and its one script |
 | `benches/` | One ngspice deck for each bench, with its post script |
@@ -95,4 +111,4 @@ Netlists are built from the schematics into `build/`, which is never committed.
 
 ## CPU time
 
-One `.ci/run` on a clean clone took 16 min 53 s of wall time and 100.4 CPU-minutes on an 8-core machine (2026-12-22, the run of the results above). Of that, the twelve rx_tran transients (four corners and the eight mismatch samples of `irr_mismatch`) took 87.5 CPU-minutes, 6.6 min at typ and 7.5 min at fast_cold each with the extracted channel. The 80 notch runs took 3.0 min in all, rx_psrr 3.2 min, rx_nf 1.8 min, and every other bench about a minute or less. `signoff/channel.toml` (DRC, LVS, extraction, its gain row and its planted fault) took under a minute. rx_tran runs at reltol 1e-3, three times faster than at 1e-4, for a gain 0.13 dB lower at typ.
+`.ci/run` on a clean clone of commit 257c37c took 2,587 s (43 min) of wall time on an 8-core machine, over the 30-minute aim (`doc/failures/ci-time.md`). `signoff run signoff/karif.toml` spent 1,493 s on the rows and 990 s on the three planted faults, most of that in the model fault, which reruns the model bench at all four corners. The twelve rx_tran transients (four corners and the eight mismatch samples of `irr_mismatch`) take about 7 CPU-minutes each, and the model bench about 10 CPU-minutes a corner, 7 of them in its comparison transient, which runs beside the block runs. rx_tran runs at reltol 1e-3, three times faster than at 1e-4, for a gain 0.13 dB lower at typ. In that run the model's fault errored at typ on the operating point of its RF deck, which now has the aids of rx_nf.

@@ -39,7 +39,7 @@ The third-order coefficient is fitted stage by stage. The Gm stage is taken as x
 
 `python3 -m benches.model` runs the four block decks, fits, writes `model_card.spice`, compiles the model with OpenVAF in the run folder, and runs `model_twotone.sp` on the model alone: two tones 1.0 and 1.2 MHz above a 2.44 GHz LO at -40 and at -35 dBm each, then one tone at -40 dBm. It prints `iip3_dbm` (the worse level, channel and product), the IM3 slope between the levels and the floor of the one-tone run in the product bins. It then runs `model_frontend.sp`, one transistor transient of the whole front end (tone at LO + 1 MHz, -40 dBm, settle released at 0.4 us, window 0.5 to 1.5 us, reltol 1e-3), and prints `gain_error_db`, the larger of the I and Q differences between the model's conversion gain at 1 MHz and the transistors'. The fit never reads that transient. It also prints the running RF gain seen in it against the fitted one, for reference. Any ngspice or OpenVAF failure ends the bench with a non-zero exit.
 
-The decks run one after another, so the bench keeps one core busy. At typ it took 9.3 CPU-minutes, of which the transistor transient took 7.2 and the block runs and the model runs 2.1. fast_cold took 11.3 CPU-minutes.
+The transistor transient starts first and runs beside the block runs, the fit and the model runs, so the bench keeps two cores busy for about the length of the transient. In the single-corner runs below, made when the decks still ran one after another, typ took 9.3 CPU-minutes, of which the transistor transient took 7.2 and the block runs and the model runs 2.1. fast_cold took 11.3 CPU-minutes.
 
 ## Results
 
@@ -51,7 +51,7 @@ Runs of `signoff sim signoff/karif.toml model` with the channel from its extract
 | slow_hot | `slow_hot1` | 28.60 dB | 28.07 dB | 0.53 dB | -16.50 dBm | 3.00 | 42.2 dB | 9.9 min |
 | fast_cold | `fast_cold1` | 31.52 dB | 31.20 dB | 0.32 dB | -16.73 dBm | 3.00 | 35.6 dB | 11.3 min |
 
-slow_cold was not run. The floor is the one-tone run's level in the product bins, below the two-tone products at -40 dBm, so it costs the intercept less than 0.2 dB. The model reads high at both corners. Of the 0.40 dB at typ, 0.24 dB is RF gain. The running pin to Gm input gain in the transistor transient is 16.05 dB, the fit gives 16.29 dB and the frozen .ac 16.58 dB, so the loading estimate recovers about half of the change. The comparison transient at reltol 1e-3 also reads about 0.13 dB below one at 1e-4.
+slow_cold was not run in these single-corner runs. In `.ci/run` on a clean clone of commit 257c37c the bench read gain_error_db 0.40, 0.53, 0.45 and 0.32 dB and iip3_dbm -16.64, -16.50, -16.98 and -16.73 dBm at typ, slow_hot, slow_cold and fast_cold (model against the extracted channel). The floor is the one-tone run's level in the product bins, below the two-tone products at -40 dBm, so it costs the intercept less than 0.2 dB. The model reads high at both corners. Of the 0.40 dB at typ, 0.24 dB is RF gain. The running pin to Gm input gain in the transistor transient is 16.05 dB, the fit gives 16.29 dB and the frozen .ac 16.58 dB, so the loading estimate recovers about half of the change. The comparison transient at reltol 1e-3 also reads about 0.13 dB below one at 1e-4.
 
 The model's intercept at typ against the transistor two-tone record (`make twotone`, whole front end, typ, extracted channel, pin level):
 
@@ -64,6 +64,6 @@ The model is about 1 dB optimistic. A first fit with the frozen RF gain and the 
 
 ## Planted fault
 
-`tests/faults/channel_q_bias.patch` wires channel Q in `karif_rx` to the bias line of channel I, as a copied instance line would. The I mirror then feeds both channels at about half their current. The channel block runs use a lone channel with its own bias line, so the model keeps the intended gain, and the `model_gain` row fails by its figure. At typ (run `fault_typ`, the patch applied to a copy and the netlists rebuilt) the transistors read 24.40 dB, the model 30.38 dB, and `gain_error_db` 5.98 dB. The other corners were not run with the fault.
+`tests/faults/channel_q_bias.patch` wires channel Q in `karif_rx` to the bias line of channel I, as a copied instance line would. The I mirror then feeds both channels at about half their current. The channel block runs use a lone channel with its own bias line, so the model keeps the intended gain, and the `model_gain` row fails by its figure. At typ (run `fault_typ`, the patch applied to a copy and the netlists rebuilt) the transistors read 24.40 dB, the model 30.38 dB, and `gain_error_db` 5.98 dB. In `.ci/run` at commit 257c37c the fault read gain_error_db 5.49, 6.77 and 5.74 dB at three corners, while at typ the operating point of the model's RF deck failed, so the row errored there. That deck now has the operating-point aids of rx_nf.
 
 Two slips in the LNA load were tried first and dropped. A load 13 um long instead of 6.5 um raised the gain by only 2.3 dB, because the loss of Ld sets most of the tank's resistance, and the model's intercept at typ fell to -19.09 dBm, inside the row. A width of 5 um instead of 10 um made the whole-front-end operating point fail, so the row would have failed by a crash.
