@@ -13,20 +13,10 @@ vvdd vdd 0 {vdd}
 * antenna pin on 50 ohm, no RF
 rrf rf_in 0 50
 
-* LO quad frozen with LOP high, each limiter's self-biased input held at a rail. With the LO
-* running, the timestep it needs makes test_control's kit cells cost about an hour a run.
-rlo_ip lo_ip 0 50
-rlo_in lo_in 0 50
-rlo_qp lo_qp 0 50
-rlo_qn lo_qn 0 50
-vfreeze_ip xdut.xlo_ip.in 0 0
-vfreeze_in xdut.xlo_in.in 0 {vdd}
-vfreeze_qp xdut.xlo_qp.in 0 0
-vfreeze_qn xdut.xlo_qn.in 0 {vdd}
-
-* SETTLE stays low, so test_control alone sequences settle around both TEST changes
-vsettle settle_src 0 0
-.nodeset v(xdut.settle_sw)=0
+* LO quad frozen with LOP high and SETTLE low, so test_control alone sequences settle around
+* both TEST changes. With the LO running, the timestep it needs makes the controller's kit cells
+* cost about an hour a run.
+.include frontend_frozen.spice
 
 .include frontend_pins.spice
 
