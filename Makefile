@@ -77,7 +77,7 @@ JOBS ?= 3
 CROSSINGS := slow_cold,fast_low_hot,slow_bcs_cold,slow_bcs_hot,fast_wcs_cold,fast_wcs_hot
 CROSSING_BENCHES := rx_s11 lo_startup lo_loop notch vcm_loop bias_startup rx_nf rx_tran
 
-.PHONY: twotone crossings irr_samples
+.PHONY: twotone crossings irr_samples controller-lo
 
 # two tones at -40 and -35 dBm each, and one tone at -35 dBm for the floor, all three at once
 twotone: netlists extract
@@ -99,3 +99,8 @@ crossings: netlists extract
 irr_samples: netlists extract
 	signoff sim signoff/karif.toml rx_tran --corner slow_hot,fast_cold --samples 8 -j $(JOBS) --out $(OUT)/irr_samples
 	python3 -m benches.irr_summary $(OUT)/irr_samples
+
+# rx_tran with test_control in kit cells and the LO running, at every corner, to compare with
+# rx_tran's inverter view; about 80 minutes a corner
+controller-lo: netlists extract
+	signoff sim benches/controller_lo.toml rx_tran_control --corner typ,slow_hot,slow_cold,fast_cold --samples 0 -j 4 --out $(OUT)/controller_lo

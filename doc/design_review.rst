@@ -9,7 +9,11 @@ channel layout, the model, test_control and the CI budget) against the first cut
 a reading of the changes made after the first cut (more gain ahead of the Gm stage, a tracking bias, the
 quadrature work and the bench changes), and the reviewer backed each with hand figures and small ngspice
 decks of its own. Cases 20 to 23 come from a reading of the change that gave ``karif_rx`` two views of the
-mode controller and froze the LO in the mode-change bench.
+mode controller and froze the LO in the mode-change bench. Cases 24 to 28 come from a reading of the change
+that moved the model's planted fault to the LNA and the s11 row, split rx_tran for a run with the controller
+in kit cells, and listed the reset hand-over case as a miss. The same reading found no fault in the new
+slip itself and none in what the split deck measures; the parameter order it asked about holds, because
+``karif_rx.spice`` carries no default of ``control_view``.
 
 .. list-table::
    :header-rows: 1
@@ -131,8 +135,11 @@ mode controller and froze the LO in the mode-change bench.
        model fault that reruns transistor transients add about 310 CPU-minutes, some 43 minutes on 8 cores.
      - medium
      - No multi-microsecond transistor run in the model bench, the transistor comparison in its own short
-       run, the model's fault aimed at the model bench, and each addition timed. Long runs (the two-tone,
-       the crossings, mismatch at the hot and fast corners) are make targets outside CI.
+       run, and each addition timed. The circuit fault that moves the model is a slip in the LNA, which the
+       fit reads, and is aimed at the short ``s11`` bench. A fault aimed at the model bench cost 990 s of CI,
+       because signoff runs the faults side by side with a share of the cores each. Long runs (the two-tone,
+       the crossings, mismatch at the hot and fast corners, rx_tran with the controller in kit cells) are
+       make targets outside CI.
      - ``.ci/run`` prints its own time and the README records it with the run. The model bench costs about
        one rx_tran a corner and the mode-change bench runs with the LO quad frozen, because the controller's
        kit cells at the LO's time step would cost an hour a run. The run at commit 257c37c took 2,587 s, over
@@ -226,15 +233,55 @@ mode controller and froze the LO in the mode-change bench.
      - Listed in ``signoff/pending`` (``controller_with_running_lo``)
    * - 22
      - Break-before-make around reset. With RST_N low the enables follow TEST directly, and if TEST changes
-       within two clocks after the release the enables swap at the hand-over with no cycle of both low, while
-       settle is closed.
+       within three clocks after the release the enables swap at the hand-over with no cycle of both low,
+       while settle is closed.
      - low
      - Not fixed. The settle switches are closed through the hand-over, so the baseband gates are held; the
-       exposure is the overlap of both enables during a swap.
-     - Listed in ``signoff/pending`` (``control_reset_handover``)
+       exposure is the overlap of both enables during a swap. Three changes of the RTL passed on the RTL and
+       failed ``control_bench`` on the synthesised netlist, with both enables high for zero time in reset
+       (``doc/failures/reset-handover.md``).
+     - ``tb/test_control_handover_tb.sv``: 10 overlaps on the committed RTL and on its netlist, run by
+       pytest as a listed miss; listed in ``signoff/pending`` (``control_reset_handover``)
    * - 23
      - Documents described the mode-change bench with the LO running and the hold after reset ending near
        0.39 us, where it ends at 369 ns.
      - low
      - ``doc/test_mode.md``, the deck and the failure note were rewritten against the deck.
      - Read against ``benches/mode_change.sp``
+   * - 24
+     - No planted fault aims at ``model_gain``. The LNA slip moves the model and the transistors together, so
+       a comparison that read the model against itself would pass every fault in CI.
+     - medium
+     - The comparison is now one function, ``model_fit.gain_error_db``, with known-answer cases (a model
+       6 dB below the transistors reads 6 dB, the worse channel either way, a missing channel fails). A
+       fault aimed at the row reruns the model bench at four corners, which CI's time does not allow.
+       The earlier fault on channel Q's bias line failed the row by 5.5 to 6.8 dB in the CI run of 257c37c.
+     - ``tests/test_model_fit.py``; ``model_gain`` at every corner
+   * - 25
+     - The ``controller-lo`` record judges nothing. No row reads ``rx_tran_control``, and nothing compares it
+       with ``rx_tran``, so a controller whose hold after reset ran past the 0.42 us tone start would pass CI.
+     - medium
+     - The record is run at every corner and its figures are set beside rx_tran's in
+       ``doc/controller_lo.md``. The hold's timing is held by ``control_bench``, whose reference model
+       opens settle on the 16th edge after the release.
+     - ``make controller-lo`` (run ``clo``), ``control_bench``; ``controller_with_running_lo`` stays in
+       ``signoff/pending`` because CI still runs the inverter view
+   * - 26
+     - The hand-over miss counted every failure alike, so an RTL change that left the enables in the wrong
+       mode after the hand-over would still read as the known miss.
+     - medium
+     - The bench counts overlaps and final states apart. pytest requires no final-state error and keeps only
+       the overlaps as the listed miss.
+     - ``test_reset_handover_ends_in_the_pins_mode`` on the RTL and the netlist
+   * - 27
+     - The hand-over bench moved TEST at the same instant for its first two delays and never before the
+       first edge after the release.
+     - medium
+     - TEST now moves 2 ns after the release, and then between edges 1 and 2, 2 and 3, and 3 and 4.
+     - ``tb/test_control_handover_tb.sv``
+   * - 28
+     - The hand-over miss ran on the RTL alone, while every attempt at a fix failed only on the netlist.
+     - low
+     - The listed miss and the final-state check run on the RTL and on the synthesised netlist.
+     - ``tests/test_logic.py``
+

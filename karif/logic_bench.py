@@ -45,6 +45,22 @@ def run_bench(sources, bench, work, label):
     return ran.stdout
 
 
+LEVELS = ("rtl", "gates")
+
+
+def level_sources(level):
+    """Source files of test_control at one level: the RTL, or the synthesised netlist of kit cells."""
+    if level == "rtl":
+        return [Path("rtl/test_control.sv")]
+    if level != "gates":
+        raise MeasurementError(f"no level {level!r}")
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / CELL_MODELS
+    netlist = Path(SYNTHESISED)
+    if not netlist.is_file():
+        raise MeasurementError(f"{netlist} is missing; make netlists builds it")
+    return [models / "sg13g2_udp.v", models / "sg13g2_stdcell.v", netlist]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR"))
@@ -55,16 +71,9 @@ def main(argv=None):
             raise MeasurementError("no work folder: give --work or set SIGNOFF_DIR")
         work = Path(args.work)
         work.mkdir(parents=True, exist_ok=True)
-        models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / CELL_MODELS
-        netlist = Path(SYNTHESISED)
-        if not netlist.is_file():
-            raise MeasurementError(f"{netlist} is missing; make netlists builds it")
-        levels = {
-            "rtl": ["rtl/test_control.sv"],
-            "gates": [models / "sg13g2_udp.v", models / "sg13g2_stdcell.v", netlist],
-        }
         totals = dict.fromkeys(BENCHES, 0)
-        for level, sources in levels.items():
+        for level in LEVELS:
+            sources = level_sources(level)
             for name, bench in BENCHES.items():
                 count = read_count(run_bench(sources, bench, work, f"{level}_{name}"), name)
                 print(f"{level}: {count} {name.replace('_', ' ')}")

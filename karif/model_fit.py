@@ -171,6 +171,17 @@ def gate_third_order(gm_stage, baseband_stage, switching_gate_gain):
     return baseband_stage + gm_stage / switching_gate_gain**2
 
 
+def gain_error_db(model_gains, transistor_figures):
+    """Worse channel's magnitude of model gain less transistor gain, both in dB."""
+    errors = []
+    for channel in CHANNELS:
+        key = f"gain_{channel}_db"
+        if channel not in model_gains or key not in transistor_figures:
+            raise MeasurementError(f"no gain of channel {channel} to compare")
+        errors.append(abs(model_gains[channel] - transistor_figures[key]))
+    return max(errors)
+
+
 def model_card(name, parameters):
     """An ngspice .model line for the OSDI module karif_rx."""
     if not parameters:

@@ -2,7 +2,7 @@ import pytest
 
 from karif.errors import MeasurementError
 from karif.flow_figures import main, route_violations, slacks
-from karif.logic_bench import read_count
+from karif.logic_bench import LEVELS, level_sources, read_count, run_bench
 
 CASES = "tests/cases"
 
@@ -51,3 +51,26 @@ def test_figures_of_the_flow(capsys):
                        "hold_slack_fast_ns = 0.1161"]
     assert main(logs[:2] + [f"{CASES}/missing.log"]) == 1
     assert main(logs[::-1]) == 1
+
+
+HANDOVER = "tb/test_control_handover_tb.sv"
+
+
+@pytest.mark.parametrize("level", LEVELS)
+def test_reset_handover_ends_in_the_pins_mode(tmp_path, level):
+    log = run_bench(level_sources(level), HANDOVER, tmp_path, "handover")
+    assert read_count(log, "final_errors") == 0
+
+
+@pytest.mark.parametrize("level", LEVELS)
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="design review case 22: a TEST change within "
+                   "three clocks of the reset release swaps the enables with no break cycle (signoff/pending "
+                   "control_reset_handover, doc/failures/reset-handover.md)")
+def test_reset_handover_breaks_before_make(tmp_path, level):
+    log = run_bench(level_sources(level), HANDOVER, tmp_path, "handover")
+    assert read_count(log, "overlaps") == 0
+
+
+def test_unknown_level_fails():
+    with pytest.raises(MeasurementError, match="no level"):
+        level_sources("layout")

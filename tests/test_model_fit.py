@@ -152,3 +152,20 @@ def test_running_rf_gain_loads_the_lna_with_both_channels():
     # each channel adds 1 mS against 100 ohm, so the LNA output falls by 1.2
     assert model_fit.running_rf_gain(5.0, 100.0, 1e-3, 0.8) == pytest.approx(4.0 / 1.2)
     assert model_fit.running_rf_gain(5.0, 100.0, 1e-3, 0.8, channels=1) == pytest.approx(4.0 / 1.1)
+
+
+def test_gain_error_takes_the_worse_channel_either_way():
+    transistors = {"gain_i_db": 29.5, "gain_q_db": 30.0}
+    assert model_fit.gain_error_db({"i": 30.0, "q": 28.0}, transistors) == pytest.approx(2.0)
+    assert model_fit.gain_error_db({"i": 27.5, "q": 30.5}, transistors) == pytest.approx(2.0)
+
+    # a model below the transistors counts as much as one above
+    assert model_fit.gain_error_db({"i": 23.5, "q": 30.0}, transistors) == pytest.approx(6.0)
+    assert model_fit.gain_error_db({"i": 29.5, "q": 30.0}, transistors) == 0
+
+
+def test_gain_error_needs_both_channels():
+    with pytest.raises(MeasurementError, match="channel q"):
+        model_fit.gain_error_db({"i": 30.0}, {"gain_i_db": 29.5, "gain_q_db": 30.0})
+    with pytest.raises(MeasurementError, match="channel i"):
+        model_fit.gain_error_db({"i": 30.0, "q": 30.0}, {"gain_q_db": 30.0})

@@ -63,7 +63,7 @@ Four planted faults guard the work, each a patch that signoff applies to a copy:
 |---|---|---|
 | `tests/faults/quad_drain_on_mon.patch` | One quad drain on the wrong mixer output in `layout/channel.tcl` | channel_gain on the extraction |
 | `tests/faults/lna_source_inductor.patch` | LNA source inductor entered as 5.7 nH | s11 at every corner |
-| `tests/faults/channel_q_bias.patch` | Channel Q wired to channel I's bias line | model_gain |
+| `tests/faults/lna_replica_width.patch` | LNA replica diode entered as 35 um, which moves the model's gain with the circuit | s11 at every corner |
 | `tests/faults/control_hold_short.patch` | Settle hold of test_control one cycle short | control_bench |
 
 Open items stand in `signoff/pending` with their reasons, and CI prints that list: no run has test_control in kit cells together with the LO running, and a TEST change within two clocks of the reset release swaps the enables with settle closed but no break cycle (`doc/design_review.rst`, cases 21 and 22).

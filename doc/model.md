@@ -64,6 +64,8 @@ The model is about 1 dB optimistic. A first fit with the frozen RF gain and the 
 
 ## Planted fault
 
-`tests/faults/channel_q_bias.patch` wires channel Q in `karif_rx` to the bias line of channel I, as a copied instance line would. The I mirror then feeds both channels at about half their current. The channel block runs use a lone channel with its own bias line, so the model keeps the intended gain, and the `model_gain` row fails by its figure. At typ (run `fault_typ`, the patch applied to a copy and the netlists rebuilt) the transistors read 24.40 dB, the model 30.38 dB, and `gain_error_db` 5.98 dB. In `.ci/run` at commit 257c37c the fault read gain_error_db 5.49, 6.77 and 5.74 dB at three corners, while at typ the operating point of the model's RF deck failed, so the row errored there. That deck now has the operating-point aids of rx_nf.
+`tests/faults/lna_replica_width.patch` enters the LNA's replica diode as 35 um instead of 3.5 um, a decimal slip. The input device then mirrors 11 to 1 instead of 110 to 1, and the LNA runs at a tenth of its current. The fit reads the LNA's gain from its own .ac run, so the model moves with the circuit. At typ, with the patch applied to a copy and the netlists rebuilt (run `fmodel`, `signoff sim signoff/karif.toml model --corner typ`), the model's conversion gain reads 6.05 dB against 30.63 dB without the slip, the transistors' 6.01 dB, and `gain_error_db` 0.04 dB. The model's own comparison is blind to a slip that the fit reads. In CI this fault is caught by the short `s11` row, which reads -7.24 to -3.44 dB at the four corners with the patch (run `fs11`) against the -10 dB limit. With the patch, the noise figure is 20.2 to 31.1 dB at slow_hot, slow_cold and fast_cold (runs `fnf` and `fnf2`). At typ the whole-front-end operating point of rx_nf fails, so the noise-figure row would error there rather than fail, and it is not the row the fault names.
+
+The fault before it wired channel Q in `karif_rx` to the bias line of channel I, as a copied instance line would. The fit does not read that slip, and it was caught by `model_gain`: gain_error_db was 5.98 dB at typ (run `fault_typ`), and 5.49 to 6.77 dB at the other corners in `.ci/run` at commit 257c37c. A fault aimed at `model_gain` reruns the whole model bench, with its 1.5 us transistor transient, at all four corners. signoff runs the three faults side by side with a share of the cores each, so that fault alone took 990 s of CI (doc/failures/ci-time.md). It was dropped from the fault list for that reason. Its patch is in the history up to commit 8609901.
 
 Two slips in the LNA load were tried first and dropped. A load 13 um long instead of 6.5 um raised the gain by only 2.3 dB, because the loss of Ld sets most of the tank's resistance, and the model's intercept at typ fell to -19.09 dBm, inside the row. A width of 5 um instead of 10 um made the whole-front-end operating point fail, so the row would have failed by a crash.
