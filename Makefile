@@ -101,6 +101,6 @@ irr_samples: netlists extract
 	python3 -m benches.irr_summary $(OUT)/irr_samples
 
 # rx_tran with test_control in kit cells and the LO running, at every corner, to compare with
-# rx_tran's inverter view; about 80 minutes a corner
+# rx_tran's inverter view; about 70 minutes a corner
 controller-lo: netlists extract
 	signoff sim benches/controller_lo.toml rx_tran_control --corner typ,slow_hot,slow_cold,fast_cold --samples 0 -j 4 --out $(OUT)/controller_lo

@@ -230,7 +230,9 @@ slip itself and none in what the split deck measures; the parameter order it ask
        lines in those decks equal the inverter view's (its hold after reset ends at 369 ns, SETTLE at 0.4 us),
        and ``mode_change`` runs the controller in a whole-front-end transient at every corner with the quad
        frozen.
-     - Listed in ``signoff/pending`` (``controller_with_running_lo``)
+     - ``make controller-lo`` (run ``clo``, ``doc/controller_lo.md``): gain within 0.001 dB of the inverter
+       view at every corner. Listed in ``signoff/pending`` (``controller_with_running_lo``), since CI runs the
+       inverter view
    * - 22
      - Break-before-make around reset. With RST_N low the enables follow TEST directly, and if TEST changes
        within three clocks after the release the enables swap at the hand-over with no cycle of both low,
