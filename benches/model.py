@@ -266,11 +266,11 @@ def main():
 
         comparison_run.result()
         pool.shutdown()
-        transistors = figures.rx_tran(table(folder, "model_frontend.txt"))
+        comparison = table(folder, "model_frontend.txt")
+        transistors = figures.rx_tran(comparison)
         emit("transistor_gain_db", transistors["gain_db"])
         emit("model_gain_db", min(model_gains.values()))
         emit("gain_error_db", model_fit.gain_error_db(model_gains, transistors))
-        comparison = table(folder, "model_frontend.txt")
         start, stop = figures.WINDOW
         pin = phasor(comparison["time"], comparison["v(rf_in)"], figures.RF_HZ, start, stop)
         for name in model_fit.CHANNELS:

@@ -56,19 +56,20 @@ def test_figures_of_the_flow(capsys):
 HANDOVER = "tb/test_control_handover_tb.sv"
 
 
-@pytest.mark.parametrize("level", LEVELS)
-def test_reset_handover_ends_in_the_pins_mode(tmp_path, level):
-    log = run_bench(level_sources(level), HANDOVER, tmp_path, "handover")
-    assert read_count(log, "final_errors") == 0
+@pytest.fixture(scope="module", params=LEVELS)
+def handover_log(request, tmp_path_factory):
+    return run_bench(level_sources(request.param), HANDOVER, tmp_path_factory.mktemp(request.param), "handover")
 
 
-@pytest.mark.parametrize("level", LEVELS)
+def test_reset_handover_ends_in_the_pins_mode(handover_log):
+    assert read_count(handover_log, "final_errors") == 0
+
+
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="design review case 22: a TEST change within "
                    "three clocks of the reset release swaps the enables with no break cycle (signoff/pending "
                    "control_reset_handover, doc/failures/reset-handover.md)")
-def test_reset_handover_breaks_before_make(tmp_path, level):
-    log = run_bench(level_sources(level), HANDOVER, tmp_path, "handover")
-    assert read_count(log, "overlaps") == 0
+def test_reset_handover_breaks_before_make(handover_log):
+    assert read_count(handover_log, "overlaps") == 0
 
 
 def test_unknown_level_fails():
