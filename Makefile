@@ -60,10 +60,12 @@ build/extracted/channel_merged.spice: build/layout/channel.gds build/spice/chann
 clean:
 	rm -rf build
 
-# main job: the whole front end in a transient at the typical corner
+# main job: one transient of the whole front end at the typical corner, without the mismatch
+# samples of irr_mismatch, which make test runs
 .PHONY: rx_tran test
 rx_tran: netlists extract
-	signoff sim signoff/karif.toml rx_tran --corner typ
+	@echo "rx_tran: one whole-front-end transient at typ, about 7 minutes on one core"
+	signoff sim signoff/karif.toml rx_tran --corner typ --samples 0
 
 # measurement tests, then the whole sign-off
 test: netlists layout extract
@@ -77,7 +79,7 @@ JOBS ?= 3
 CROSSINGS := slow_cold,fast_low_hot,slow_bcs_cold,slow_bcs_hot,fast_wcs_cold,fast_wcs_hot
 CROSSING_BENCHES := rx_s11 lo_startup lo_loop notch vcm_loop bias_startup rx_nf rx_tran
 
-.PHONY: twotone crossings irr_samples controller-lo
+.PHONY: twotone crossings irr_samples controller-lo opcheck
 
 # two tones at -40 and -35 dBm each, and one tone at -35 dBm for the floor, all three at once
 twotone: netlists extract
@@ -104,3 +106,15 @@ irr_samples: netlists extract
 # rx_tran's inverter view; about 70 minutes a corner
 controller-lo: netlists extract
 	signoff sim benches/controller_lo.toml rx_tran_control --corner typ,slow_hot,slow_cold,fast_cold --samples 0 -j 4 --out $(OUT)/controller_lo
+
+# The operating point of every deck at the four corners and the crossings, each deck's analyses
+# replaced by op, then the same with the resized limiter of tests/cases in place of the schematic's.
+# Both passes run whatever the first returns.
+OPCHECK_CORNERS := typ,slow_hot,$(CROSSINGS),fast_cold
+opcheck:
+	python3 -m benches.opcheck --corner $(OPCHECK_CORNERS) -j $(JOBS) --out $(OUT)/opcheck; \
+	design_status=$$?; \
+	python3 -m benches.opcheck --corner $(OPCHECK_CORNERS) -j $(JOBS) --out $(OUT)/opcheck_limiter \
+	  --limiter tests/cases/lo_limiter_resized.spice; \
+	limiter_status=$$?; \
+	test $$design_status = 0 && test $$limiter_status = 0

@@ -32,7 +32,8 @@ cw_lon lon 0 20f
 cbb_p bbp 0 1p
 cbb_n bbn 0 1p
 
-.nodeset v(xbias.nb)=0.34 v(xbias.nx)=0.73 v(xbias.sb)=0.074 v(xbias.pr)=0.71
-+ v(xbias.ref)=0.37 v(xbias.fb)=0.46 v(vcm)=0.83 v(ib_ch_i)=0.34 v(ib_ch_q)=0.34 v(ib_lna)=0.49
+* baseband gates held only by the triode devices, as in frontend_pins.spice
+.nodeset v(xch.bgp)=0.83 v(xch.bgn)=0.83
+.options gminfactor=3
 
 xch rfin lop lon tbus_p tbus_n en_rx en_test settle inotch ib_ch_i bbp bbn vcm vdd 0 channel

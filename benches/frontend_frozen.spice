@@ -12,6 +12,5 @@ vfreeze_in xdut.xlo_in.in 0 {vdd*state}
 vfreeze_qp xdut.xlo_qp.in 0 {vdd*(1-state)}
 vfreeze_qn xdut.xlo_qn.in 0 {vdd*state}
 
-* settle switches open; the guess on the settle line is needed for the operating point to converge
+* settle switches open
 vsettle settle_src 0 0
-.nodeset v(xdut.settle_sw)=0

@@ -32,12 +32,15 @@ cbb_in bb_in 0 1p
 cbb_qp bb_qp 0 1p
 cbb_qn bb_qn 0 1p
 
-* Starting guess for the bias core and VCM. On the extracted channels Newton and gmin stepping
-* often fail without it, and the transient op that ngspice then falls back to is refused.
-.nodeset v(xdut.xbias.nb)=0.34 v(xdut.xbias.nx)=0.73 v(xdut.xbias.sb)=0.074 v(xdut.xbias.pr)=0.71
-+ v(xdut.xbias.ref)=0.37 v(xdut.xbias.fb)=0.46 v(xdut.vcm)=0.83 v(xdut.ib_ch_i)=0.34
-+ v(xdut.ib_ch_q)=0.34 v(xdut.ib_lna)=0.49
-+ v(xdut.en_test)={vdd_dig*test_mode} v(xdut.en_rx)={vdd_dig*(1-test_mode)}
+* With the settle switches open each baseband gate is held only by its deep-triode device, which
+* saturates some 0.2 V away from VCM. Gmin stepping pulls the four gates that far down, and near
+* a shunt of 1e-8 S they jump back to VCM faster than the default tenfold steps can follow. The
+* guess puts them at VCM's level (0.81 to 0.88 V over the corners) and the steps are finer.
+.nodeset v(xdut.xch_i.bgp)=0.83 v(xdut.xch_i.bgn)=0.83 v(xdut.xch_q.bgp)=0.83 v(xdut.xch_q.bgn)=0.83
+.options gminfactor=3
+* With test_control in kit cells, gmin stepping through its gates and latch loops failed at typ
+* and slow_hot in mode_change, so the mode lines start where RST_N low puts them.
+.nodeset v(xdut.en_test)={vdd_dig*test_mode} v(xdut.en_rx)={vdd_dig*(1-test_mode)}
 
 xdut rf_in lo_ip lo_in lo_qp lo_qn bb_ip bb_in bb_qp bb_qn iref inotch settle test tbus_p tbus_n clk rst_n
 + vdd vddd 0 karif_rx

@@ -3,8 +3,6 @@ Karif mode_change: receive, test and back to receive with the LO quad frozen, TB
 .include ../spice/karif_rx.spice
 * the mode changes or is selected, so test_control runs in kit cells
 .param control_view=1
-* The same aids as rx_isolation for the operating point with test_control in kit cells.
-.options rshunt=1e12 gminfactor=3
 .options reltol=1e-3
 
 * analog supply

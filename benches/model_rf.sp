@@ -3,10 +3,6 @@ Karif model fit: RF gain to the Gm inputs and supply coupling, LO quad frozen in
 .include ../spice/karif_rx.spice
 * receive mode throughout, so the mode lines come from the stand-in
 .param control_view=0
-* With a slip in the bias wiring the operating point at typ failed every stepping method, so every node
-* gets a path to ground and the gmin steps are finer, as in rx_nf.
-.options rshunt=1e12 gminfactor=3
-
 * analog supply, which carries the ripple
 vvdd vdd 0 dc {vdd} ac 0
 

@@ -14,12 +14,6 @@ rrf rf_src rf_in 50
 .include frontend_pins.spice
 .include frontend_frozen.spice
 
-* Test mode's operating point on the extracted channels fails Newton and gmin stepping unless
-* every node has a path to ground and the gmin steps are finer. The guess for the mode lines in
-* frontend_pins.spice follows test_mode, because with test_control a test-mode guess left the
-* receive operating point at slow_cold failing every stepping method.
-.options rshunt=1e12 gminfactor=3
-
 .control
 set wr_singlescale
 set wr_vecnames

@@ -3,10 +3,6 @@ Karif rx_nf: noise figure estimate, antenna pin to the Gm input at RF, then the 
 .include ../spice/karif_rx.spice
 * receive mode throughout, so the mode lines come from the stand-in
 .param control_view=0
-* The operating point of the second LO state at slow_cold fails every stepping method unless every
-* node has a path to ground and the gmin steps are finer.
-.options rshunt=1e12 gminfactor=3
-
 * analog supply
 vvdd vdd 0 {vdd}
 

@@ -3,10 +3,6 @@ Karif rx_s11: input match at the antenna pin, LO quad frozen
 .include ../spice/karif_rx.spice
 * receive mode throughout, so the mode lines come from the stand-in
 .param control_view=0
-* The operating point under a wrong source inductor at fast_cold needs a path to ground at every
-* node and finer gmin steps.
-.options rshunt=1e12 gminfactor=3
-
 * analog supply
 vvdd vdd 0 {vdd}
 

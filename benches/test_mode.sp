@@ -21,12 +21,6 @@ imix_q xdut.xch_q.mon xdut.xch_q.mop dc 0 ac 0
 .include frontend_pins.spice
 .include frontend_frozen.spice
 
-* The same aids as rx_isolation: test mode's operating point on the extracted channels fails
-* Newton and gmin stepping without a path to ground at every node and finer gmin steps, and
-* with test_control at fast_cold it failed every stepping method until the guess for the mode
-* lines in frontend_pins.spice followed test_mode.
-.options rshunt=1e12 gminfactor=3
-
 .control
 set wr_singlescale
 set wr_vecnames

@@ -75,7 +75,7 @@ python3 -m pip install -r requirements.txt && make rx_tran
 make test
 ```
 
-The first command installs the Python packages that the measurements, their tests and the datasheet plots import (NumPy, pytest, Matplotlib), and runs the main job, a transient of the whole front end at the typical corner (a -40 dBm tone 1 MHz above a 2.44 GHz LO). The second runs the measurement tests and then the whole sign-off.
+The first command installs the Python packages that the measurements, their tests and the datasheet plots import (NumPy, pytest, Matplotlib), and runs the main job, one transient of the whole front end at the typical corner (a -40 dBm tone 1 MHz above a 2.44 GHz LO). It prints nothing until it ends, after about 7 minutes on one core, and then prints the gain, power and image rejection. The mismatch samples of the image-rejection row are left out of it, and the second command runs them. That command runs the measurement tests and then the whole sign-off, about 25 minutes on 8 cores.
 
 The project needs ngspice, xschem, Magic, KLayout, Icarus Verilog, Yosys with its slang frontend, OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), OpenVAF, make, Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and the `signoff` command. `signoff` judges every row of the specification at every corner. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
