@@ -77,7 +77,7 @@ JOBS ?= 3
 CROSSINGS := slow_cold,fast_low_hot,slow_bcs_cold,slow_bcs_hot,fast_wcs_cold,fast_wcs_hot
 CROSSING_BENCHES := rx_s11 lo_startup lo_loop notch vcm_loop bias_startup rx_nf rx_tran
 
-.PHONY: twotone crossings irr_samples controller-lo
+.PHONY: twotone compression crossings irr_samples controller-lo
 
 # two tones at -40 and -35 dBm each, and one tone at -35 dBm for the floor, all three at once
 twotone: netlists extract
@@ -85,6 +85,13 @@ twotone: netlists extract
 	signoff sim benches/twotone.toml twotone --corner typ --at tone_dbm=-35 --at tones=1 -j 1 --out $(OUT)/twotone_single & single=$$!; \
 	wait $$pair; pair_status=$$?; wait $$single; test $$pair_status = 0 -a $$? = 0
 	python3 -m benches.twotone_summary $(OUT)/twotone_pair $(OUT)/twotone_single
+
+# one tone at LO + 1 MHz from -35 to -15 dBm available, for the input 1 dB compression point
+COMPRESSION_CORNERS := typ,slow_hot
+COMPRESSION_LEVELS := -35,-30,-28,-26,-24,-20,-15
+compression: netlists extract
+	signoff sim benches/compression.toml compression --corner $(COMPRESSION_CORNERS) --at tone_dbm=$(COMPRESSION_LEVELS) -j 2 --out $(OUT)/compression
+	python3 -m benches.compression_summary $(OUT)/compression
 
 # Samples are left out here, so the notch and the image rejection run without mismatch.
 # Rows set for typ alone (power) are judged at every crossing too and can miss, so the

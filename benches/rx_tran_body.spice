@@ -12,7 +12,9 @@ vvdd vdd 0 {vdd}
 * The tone starts at 0.42 us, after the settle release, as a packet would. A tone already
 * present at the release is held on the coupling caps as a differential dc that only the
 * notch removes, and it unbalances the baseband stage for the whole window.
-vrf rf_src 0 dc 0 sin(0 6.325m 2.441e9 0.42u)
+* A deck that includes this body may set rf_peak again after the include.
+.param rf_peak=6.325m
+vrf rf_src 0 dc 0 sin(0 {rf_peak} 2.441e9 0.42u)
 rrf rf_src rf_in 50
 
 * quadrature LO, 0.4 V peak behind 50 ohm; the Q phase lags I by a quarter period

@@ -71,6 +71,33 @@ def rx_tran(table):
     }
 
 
+
+def compression(table):
+    """rx_tran's figures at a set tone level, with the level at the antenna port and at the pin."""
+    level = os.environ.get("SIGNOFF_TONE_DBM")
+    if level is None:
+        raise MeasurementError("SIGNOFF_TONE_DBM is not set, so the tone's available level is unknown")
+    try:
+        available_dbm = float(level)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_TONE_DBM is not a number ({level!r})") from None
+
+    figures = rx_tran(table)
+    time = table["time"]
+    start, stop = WINDOW
+    pin = abs(tone.phasor(time, table["v(rf_in)"], RF_HZ, start, stop))
+    return {
+        "available_dbm": available_dbm,
+        "input_dbm": intermod.power_dbm(pin),
+        "gain_i_db": figures["gain_i_db"],
+        "gain_q_db": figures["gain_q_db"],
+        "output_i_v": abs(tone.phasor(time, table["bb_i"], BASEBAND_HZ, start, stop)),
+        "output_q_v": abs(tone.phasor(time, table["bb_q"], BASEBAND_HZ, start, stop)),
+        "gate_dc_share_i": figures["gate_dc_share_i"],
+        "gate_dc_share_q": figures["gate_dc_share_q"],
+    }
+
+
 def twotone(table):
     """Fundamentals, IM3 and IIP3 of a two-tone run, or the floor in the IM3 bins of a one-tone run.
 

@@ -1,0 +1,3 @@
+from karif.figures import compression, main
+
+main(compression, "rx_tran.txt")
