@@ -86,9 +86,9 @@ twotone: netlists extract
 	wait $$pair; pair_status=$$?; wait $$single; test $$pair_status = 0 -a $$? = 0
 	python3 -m benches.twotone_summary $(OUT)/twotone_pair $(OUT)/twotone_single
 
-# one tone at LO + 1 MHz from -35 to -15 dBm available, for the input 1 dB compression point
+# one tone at LO + 1 MHz from -40 to -15 dBm available, for the input 1 dB compression point
 COMPRESSION_CORNERS := typ,slow_hot
-COMPRESSION_LEVELS := -35,-30,-28,-26,-24,-20,-15
+COMPRESSION_LEVELS := -40,-35,-30,-28,-26,-24,-20,-15
 compression: netlists extract
 	signoff sim benches/compression.toml compression --corner $(COMPRESSION_CORNERS) --at tone_dbm=$(COMPRESSION_LEVELS) -j 2 --out $(OUT)/compression
 	python3 -m benches.compression_summary $(OUT)/compression

@@ -38,6 +38,12 @@ def read_runs(folders):
         if abs(figures["available_dbm"] - float(name["level"])) > LEVEL_TOLERANCE_DB:
             raise MeasurementError(f"{run}: the post log reads {figures['available_dbm']:g} dBm, the folder {name['level']} dBm")
         corners.setdefault(name["corner"], []).append(figures | {"run": run.name})
+
+    # a level missing at one corner only means a run that never started
+    levels = {corner: sorted(run["available_dbm"] for run in found) for corner, found in corners.items()}
+    if len({tuple(found) for found in levels.values()}) > 1:
+        listed = "; ".join(f"{corner} at {', '.join(f'{level:g}' for level in found)} dBm" for corner, found in levels.items())
+        raise MeasurementError(f"the corners ran different levels: {listed}")
     return corners
 
 
@@ -65,7 +71,7 @@ def crossing(levels, gains, compression_db=COMPRESSION_DB):
                            f"{levels[-1]:g} dBm, never {compression_db:g} dB")
 
 
-def at(values, position):
+def interpolate(values, position):
     """A column read at a fractional index, linear between its neighbours."""
     index = min(int(position), len(values) - 2)
     fraction = position - index
@@ -84,8 +90,8 @@ def compression_point(runs):
         gains = [run[f"gain_{channel}_db"] for run in table]
         positions[channel] = crossing(levels, gains)
         figures[f"small_signal_gain_{channel}_db"] = gains[0]
-        figures[f"p1db_{channel}_dbm"] = at(levels, positions[channel])
+        figures[f"p1db_{channel}_dbm"] = interpolate(levels, positions[channel])
     worst = min(CHANNELS, key=lambda channel: positions[channel])
     figures["p1db_dbm"] = figures[f"p1db_{worst}_dbm"]
-    figures["p1db_input_dbm"] = at(pins, positions[worst])
+    figures["p1db_input_dbm"] = interpolate(pins, positions[worst])
     return figures

@@ -131,6 +131,15 @@ def test_missing_or_garbled_run_fails(tmp_path, name, text, message):
         compression.read_runs([tmp_path])
 
 
+def test_a_level_missing_at_one_corner_fails(tmp_path):
+    for level in COARSE:
+        write_run(tmp_path, f"typ_tone_dbm_{level}", post_log(run(level)))
+    for level in COARSE[:-1]:
+        write_run(tmp_path, f"slow_hot_tone_dbm_{level}", post_log(run(level)))
+    with pytest.raises(MeasurementError, match="different levels"):
+        compression.read_runs([tmp_path])
+
+
 def test_no_runs_fail(tmp_path):
     with pytest.raises(MeasurementError, match="no compression runs"):
         compression.read_runs([tmp_path])

@@ -86,7 +86,7 @@ Runs too long for CI are make targets, each with its own configuration beside th
 | Target | What it runs | Record |
 |---|---|---|
 | `make twotone` | Whole-front-end transient at typ, tones 1.0 and 1.2 MHz above the LO at -40 and -35 dBm each, and one tone at -35 dBm for the floor, 5 us window | `doc/twotone.md` |
-| `make compression` | Whole-front-end transient at typ and slow_hot, one tone 1 MHz above the LO at seven levels from -35 to -15 dBm available, then the input 1 dB compression point | `doc/compression.md` |
+| `make compression` | Whole-front-end transient at typ and slow_hot, one tone 1 MHz above the LO at eight levels from -40 to -15 dBm available, then the input 1 dB compression point | `doc/compression.md` |
 | `make crossings` | Each block's shortest bench, rx_nf, rx_tran, bias_startup and the headroom bench at the crossings of the specification's ranges | `doc/crossings.md` |
 | `make irr_samples` | rx_tran with 8 mismatch samples at slow_hot and at fast_cold, then the worst image rejection | `doc/irr_samples.md` |
 | `make controller-lo` | rx_tran with test_control in kit cells and the LO running, at every corner, about 70 minutes a corner | `doc/controller_lo.md` |

@@ -15,7 +15,7 @@ Karif is the receive front end of a 2.4 GHz IEEE 802.11 direct-sequence WLAN rad
 |---|---|
 | Supply VDD, VDDD | 1.08 to 1.32 V, VDDD equal to VDD |
 | Temperature | -20 to 85 C |
-| RF input | 2.40 to 2.48 GHz, -100 to -20 dBm, from 50 ohm |
+| RF input | 2.40 to 2.48 GHz, -100 to -20 dBm, from 50 ohm. Input 1 dB compression at -27.1 dBm available at typ and -28.7 dBm at slow_hot, one tone at LO + 1 MHz against the gain at -40 dBm (record "Single-tone compression of the whole front end", runs `build/runs/compression` and `build/runs/compression_reference`, channel extracted) |
 | LO | 2.40 to 2.48 GHz in quadrature, 0.4 V peak at each pin from 50 ohm, working from 0.25 V peak |
 | IREF | 20 uA into the pin |
 | INOTCH | 0.52 uA out of the pin |
@@ -109,4 +109,4 @@ The channel as drawn by `layout/channel.tcl` (709.6 by 127.0 um), rendered by `l
 
 ## Limitations
 
-The conversion gain misses the 30 dB stretch goal at slow_hot and slow_cold (28.07 dB worst), and image rejection under mismatch reaches 28.6 dB in the worst of eight samples at typ against an aim of 35 dB (doc/failures/gain-spread.md, doc/failures/quadrature-mismatch.md). The model's IIP3 reads about 1 dB above the transistor two-tone run at typ (doc/model.md). No simulation has test_control in kit cells together with the LO running, and a TEST change within two clocks of the reset release swaps the enables without a break cycle while the settle switches are closed (doc/design_review.rst, cases 21 and 22).
+The conversion gain misses the 30 dB stretch goal at slow_hot and slow_cold (28.07 dB worst), and image rejection under mismatch reaches 28.6 dB in the worst of eight samples at typ against an aim of 35 dB (doc/failures/gain-spread.md, doc/failures/quadrature-mismatch.md). The model's IIP3 reads about 1 dB above the transistor two-tone run at typ (doc/model.md). Above the 1 dB point the gain keeps falling, to 4.7 dB of compression at -20 dBm at typ, and no gain step is built yet. No simulation has test_control in kit cells together with the LO running, and a TEST change within two clocks of the reset release swaps the enables without a break cycle while the settle switches are closed (doc/design_review.rst, cases 21 and 22).
