@@ -288,3 +288,56 @@ slip itself and none in what the split deck measures; the parameter order it ask
      - The listed miss and the final-state check run on the RTL and on the synthesised netlist.
      - ``tests/test_logic.py``
 
+   * - 29
+     - Frozen LO inside a complementary ``lo_driver``. A dc level at an LO pin never passes the limiter's
+       0.6 pF coupling cap, so a cross-coupled pair held from its pins settles at its symmetric point. Every
+       quad gate then sits mid-rail, each Gm side splits equally and the frozen gain is zero, which fails
+       nf, psrr and psrr_corners. The frozen fixture's force on ``xdut.xlo_ip.in`` would name a node that no
+       longer exists, and ngspice makes a floating node of it without a warning. Four benches and the model's
+       ``cell`` list still name ``lo_limiter``.
+     - high
+     - The frozen decks force each limiter's first-stage input, which is labelled in ``lo_driver``'s top
+       cell. The shared fixture prints the four quad-gate voltages and fails when one lies between 10% and
+       90% of VDD. The cross-coupling stays weaker than the first stage's conductance at dc at every corner.
+       lo_startup, lo_loop, channel_pins.spice and the model bench move onto ``lo_driver`` and measure each
+       pair in its differential mode.
+     - Not built yet (the LO path). To be covered by the state check in the frozen fixture, and by
+       lo_startup and lo_stability on ``lo_driver`` at every corner
+   * - 30
+     - Repeated copies merged away. The finger merge joins every MOS with the same gate, bulk, model, length,
+       finger width and diffusion nets, so the four copies of a limiter device return as one device with
+       one mismatch draw. The extracted figure then loses the averaging (1.13 against 0.75 deg rms in the
+       limiter bench). Keeping 80 more devices apart takes rx_tran from about 7 to 11 CPU-minutes.
+     - high
+     - The merge joins only the fingers of one drawn device. Copies are as few as the matching needs (two
+       before four), and one rx_tran at typ is timed before the design is settled.
+     - Not built yet (the LO path). To be covered by ``irr_mismatch`` on the extraction and the CI time
+   * - 31
+     - Gain step with a strong signal present. Closing the settle switches at a gain step stores the signal
+       on the coupling caps. At -10 dBm in low gain that is about 0.14 V of differential dc at the gates,
+       which decays with 34 us and needs 170 us to fall to 1 mV, longer than the 144 us long preamble.
+     - high
+     - After a gain step the notch runs at a higher corner for a few microseconds instead of being shorted,
+       and a bench steps the gain with a -10 dBm tone present.
+     - Not built yet (the low-gain mode). To be covered by the gain-step bench
+   * - 32
+     - Gain step at the LNA load. Lg and Ls resonate the input device's gate capacitance, so its gate sees
+       about 1.4 times the source voltage, 0.27 V peak at -10 dBm against about 0.1 V of overdrive. The LNA
+       is then some 5 dB into compression whatever its load does. Turning the input device off instead
+       halves its gate capacitance and moves the input resonance to about 3.4 GHz.
+     - high
+     - The step acts ahead of the input device or cuts its swing while the pin keeps 50 ohm (a switched
+       resistive attenuator at the pin, for example), with rows for compression at -10 dBm and s11 in both
+       modes. The compression record (``make compression``) gives the starting point, a 1 dB point of
+       -27.1 dBm at typ and -28.7 dBm at slow_hot.
+     - Not built yet (the low-gain mode). To be covered by the low-gain compression and s11 rows
+   * - 33
+     - Gating each enable by the other's complement breaks for one gate delay, zero time in Icarus, while
+       the hand-over bench asks for 0.9 of a clock with both enables low. All ten counted overlaps remain,
+       and so does the double swap after the release.
+     - medium
+     - The enables come from registers reset low once RST_N is high, and only the reset-time path from the
+       pins is gated. The break then lasts at least one clock, which also covers the series switch's 8 ns
+       turn-off through its 20.8 kohm gate resistor.
+     - Not built yet (with the LO path). To be covered by the hand-over bench in ``control_bench``, on the
+       RTL and on the netlist; ``control_reset_handover`` stays in ``signoff/pending`` until then
