@@ -1,5 +1,7 @@
 """Model bench: block runs, fit, OpenVAF model, two tones on the model, one transistor transient."""
 
+import cmath
+import math
 import os
 from concurrent.futures import ThreadPoolExecutor
 import re
@@ -19,11 +21,11 @@ BENCHES = ROOT / "benches"
 MODEL_SOURCE = ROOT / "model" / "karif_rx.va"
 
 LO_HZ = 2.44e9
-MIXER_OFFSETS_HZ = (10e6, 25e6)
-MIXER_WINDOW = (0.25e-6, 0.45e-6)
-LINEARITY_HZ = 1e6
-LINEARITY_WINDOW = (0.5e-6, 1.5e-6)
+RUNNING_OFFSETS_HZ = (5e6, 25e6)
+SMALL_WINDOW = (0.25e-6, 0.45e-6)
+LARGE_WINDOW = (0.5e-6, 0.7e-6)
 BASEBAND_HZ = figures.BASEBAND_HZ
+RF_HZ = figures.RF_HZ
 CHANNEL_RANGE_HZ = (100.0, 100e6)
 
 # ngspice goes on after many errors in batch mode, so its log is read as well as its status
@@ -84,23 +86,95 @@ def table(folder, name):
     return read_table(folder / name)
 
 
-def harmonic_shape(point, numerator, denominator):
-    """Frozen response at the third harmonic of the linearity tone over that at the tone, state 1 as that run."""
-    def response(frequency_hz):
-        return model_fit.at(point, numerator, frequency_hz) / model_fit.at(point, denominator, frequency_hz)
-    return response(3 * LINEARITY_HZ) / response(LINEARITY_HZ)
+def running_tones(run, channel, window):
+    """Phasors of both tones at the pin, the Gm input, the gate and the output of one channel."""
+    time = run["time"]
+    tones = []
+    for offset in RUNNING_OFFSETS_HZ:
+        tones.append({
+            "pin": phasor(time, run["v(rf_in)"], LO_HZ + offset, *window),
+            "gm": phasor(time, run[f"gm_{channel}"], LO_HZ + offset, *window),
+            "gate": phasor(time, run[f"gate_{channel}"], offset, *window),
+            "bb": phasor(time, run[f"bb_{channel}"], offset, *window),
+        })
+    return tones
+
+
+STAGES = (("rf", "pin", "gm"), ("mixer", "gm", "gate"), ("baseband", "gate", "bb"))
+
+
+def stage_reading(tones, source, load, index=0):
+    """Gain of one stage for one tone, and the drive at its input."""
+    gain = model_fit.ratio(tones[index][load], tones[index][source], f"{source} to {load}")
+    return gain, model_fit.effective_drive([tone[source] for tone in tones], index)
+
+
+def fit_channel(run, channel, frozen, frozen_rf, pole_hz):
+    """Running RF gain, conversion factor and third-order coefficients of one channel."""
+    small = running_tones(run, channel, SMALL_WINDOW)
+    large = running_tones(run, channel, LARGE_WINDOW)
+    stages, readings = {}, {}
+    for name, source, load in STAGES[1:]:
+        small_gain, small_drive = stage_reading(small, source, load)
+        large_gain, large_drive = stage_reading(large, source, load)
+        stages[name] = model_fit.compression_cubic((small_gain, small_drive), (large_gain, large_drive))
+        readings[f"{name}_compression_db_{channel}"] = figures.db(abs(large_gain / small_gain))
+
+    # The large tone lifts the LNA gate's mean voltage, which relaxes through the bias resistor
+    # over about 0.4 us, so the LNA's gain change is no cubic. Its third order is read from the
+    # product 2 f1 - f2 at the Gm input instead, with the tones 20 MHz apart.
+    small_gain, small_drive = stage_reading(small, "pin", "gm")
+    large_gain, _ = stage_reading(large, "pin", "gm")
+    first, second = large[0]["pin"], large[1]["pin"]
+    product_hz = LO_HZ + 2 * RUNNING_OFFSETS_HZ[0] - RUNNING_OFFSETS_HZ[1]
+    product = phasor(run["time"], run[f"gm_{channel}"], product_hz, *LARGE_WINDOW)
+    rf_cubic = model_fit.intermodulation_cubic(product, small_gain, first, second)
+    stages["rf"] = (model_fit.small_signal(small_gain, rf_cubic, small_drive), rf_cubic)
+    readings[f"rf_compression_db_{channel}"] = figures.db(abs(large_gain / small_gain))
+    readings[f"rf_product_uv_{channel}"] = abs(product) * 1e6
+    for name, (_, cubic) in stages.items():
+        readings[f"{name}_stage_cubic_{channel}"] = abs(cubic)
+        readings[f"{name}_stage_cubic_phase_deg_{channel}"] = math.degrees(cmath.phase(cubic))
+
+    # running gain from the Gm input to the output at both offsets, compression taken out
+    (_, mixer_cubic), (_, baseband_cubic) = stages["mixer"], stages["baseband"]
+    gains = [stages["mixer"][0] * stages["baseband"][0]]
+    for index in range(1, len(RUNNING_OFFSETS_HZ)):
+        mixer_gain, gm_drive = stage_reading(small, "gm", "gate", index)
+        baseband_gain, gate_drive = stage_reading(small, "gate", "bb", index)
+        gains.append(model_fit.small_signal(mixer_gain, mixer_cubic, gm_drive) * model_fit.small_signal(baseband_gain, baseband_cubic, gate_drive))
+    factors = [model_fit.conversion_factor(gain, frozen("bb", "gm", offset)) for gain, offset in zip(gains, RUNNING_OFFSETS_HZ)]
+    conversion, running_pole = model_fit.low_frequency_conversion(RUNNING_OFFSETS_HZ, factors, pole_hz)
+
+    # the running RF gain is read 5 MHz above the LO and carried to the tone by the frozen shape
+    rf_small_signal, rf_cubic = stages["rf"]
+    reading_hz = LO_HZ + RUNNING_OFFSETS_HZ[0]
+    rf_gain = abs(rf_small_signal) * frozen_rf(RF_HZ) / frozen_rf(reading_hz)
+
+    readings.update({
+        f"conversion_5mhz_{channel}": factors[0],
+        f"conversion_25mhz_{channel}": factors[1],
+        f"running_pole_hz_{channel}": running_pole,
+        f"rf_running_over_frozen_{channel}": abs(rf_small_signal) / frozen_rf(reading_hz),
+        f"pin_small_mv_{channel}": abs(small[0]["pin"]) * 1e3,
+        f"pin_large_mv_{channel}": abs(large[0]["pin"]) * 1e3,
+    })
+    parameters = {
+        f"rf_gain_{channel}": rf_gain,
+        f"conversion_{channel}": conversion,
+        f"rf_third_order_{channel}": model_fit.signed_magnitude(model_fit.pin_third_order(rf_cubic, mixer_cubic, rf_small_signal)),
+        f"gate_third_order_{channel}": model_fit.signed_magnitude(baseband_cubic),
+    }
+    return parameters, readings
 
 
 def fit(folder, vdd):
     """Every model parameter from the block runs, with the figures that show how each was read."""
     rf_states = [table(folder, f"model_rf_state{state}.txt") for state in (1, 2)]
-    lna_states = [table(folder, f"model_lna_out_state{state}.txt") for state in (1, 2)]
-    rf_inputs = [table(folder, f"model_channel_rf_state{state}.txt") for state in (1, 2)]
     supply_states = [table(folder, f"model_supply_state{state}.txt") for state in (1, 2)]
     sweeps = [table(folder, f"model_channel_sweep_state{state}.txt") for state in (1, 2)]
     points = [table(folder, f"model_channel_points_state{state}.txt") for state in (1, 2)]
-    mixer = table(folder, "model_mixer.txt")
-    linearity = table(folder, "model_im3.txt")
+    run = table(folder, "model_running.txt")
 
     # channel response from the Gm input, mean magnitude of the two LO states
     frequency = sweeps[0]["frequency"]
@@ -117,62 +191,24 @@ def fit(folder, vdd):
         return sum(abs(value) for value in values) / len(values)
 
     # baseband stage gain at 1 MHz, the rest of the mid-band gain is the mixer's
-    baseband_gain = frozen("bb", "gate", LINEARITY_HZ)
+    baseband_gain = frozen("bb", "gate", BASEBAND_HZ)
     mixer_gain = channel["midband"] / baseband_gain
 
-    # conversion factor: the running gain of one channel over 2/pi of its frozen gain at two offsets
-    time_points = mixer["time"]
-    start, stop = MIXER_WINDOW
-    pairs = {"i": (mixer["gate_p"], mixer["gate_n"])}
-    figures.check_common_mode(time_points, pairs, mixer["vcm"], start, stop)
-    factors = []
-    for offset in MIXER_OFFSETS_HZ:
-        gm_rf = phasor(time_points, mixer["gm"], LO_HZ + offset, start, stop)
-        bb_running = phasor(time_points, mixer["bb"], offset, start, stop)
-        frozen_gain = frozen("bb", "gm", offset)
-        factors.append(model_fit.conversion_factor(model_fit.ratio(bb_running, gm_rf, "running gain"), frozen_gain))
-    conversion, running_pole = model_fit.low_frequency_conversion(MIXER_OFFSETS_HZ, factors, channel["pole_hz"])
+    # both channels running in the whole front end, common mode checked in both windows
+    pairs = {name: (run[f"gate_{name}_p"], run[f"gate_{name}_n"]) for name in model_fit.CHANNELS}
+    for window in (SMALL_WINDOW, LARGE_WINDOW):
+        figures.check_common_mode(run["time"], pairs, run["vcm"], *window)
 
-    # RF gain while running: the channel's input admittance and Gm divider change when the quad switches
-    rf_hz = LO_HZ + MIXER_OFFSETS_HZ[0]
-    rf_running = phasor(time_points, mixer["rf"], rf_hz, start, stop)
-    admittance_running = phasor(time_points, mixer["rf_current"], rf_hz, start, stop) / rf_running
-    divider = phasor(time_points, mixer["gm"], rf_hz, start, stop) / rf_running
-    admittance_frozen = sum(complex(state["rf_current"][0] / state["rf"][0]) for state in rf_inputs) / len(rf_inputs)
-    change = admittance_running - admittance_frozen
-
-    # third-order coefficients of both stages, folded into one at the gate
-    start, stop = LINEARITY_WINDOW
-    nodes = {name: model_fit.harmonics(linearity["time"], linearity[name], LINEARITY_HZ, start, stop) for name in ("gm", "gate", "bb")}
-    gate_shape = harmonic_shape(points[0], "gate", "gm")
-    output_shape = harmonic_shape(points[0], "bb", "gate")
-    gm_stage, baseband_stage = model_fit.third_order(nodes["gm"], nodes["gate"], nodes["bb"], gate_shape, output_shape)
-    gate_frozen = frozen("gate", "gm", LINEARITY_HZ)
-    switching_gate_gain = model_fit.SWITCHING * conversion * gate_frozen
-    third_order = model_fit.gate_third_order(gm_stage, baseband_stage, switching_gate_gain)
-
-    readings = {
-        "conversion_10mhz": factors[0],
-        "conversion_25mhz": factors[1],
-        "running_pole_hz": running_pole,
-        "gm_stage_third_order": gm_stage,
-        "baseband_stage_third_order": baseband_stage,
-        "linearity_gm_mv": abs(nodes["gm"][0]) * 1e3,
-        "linearity_gm_harmonic_db": figures.db(abs(nodes["gm"][1]) / abs(nodes["gm"][0])),
-        "mixer_gm_mv": abs(phasor(time_points, mixer["gm"], rf_hz, *MIXER_WINDOW)) * 1e3,
-        "divider_running": abs(divider),
-    }
     parameters = {"vdd_nominal": vdd}
+    readings = {}
     for name in model_fit.CHANNELS:
-        rf_gain = sum(model_fit.running_rf_gain(complex(rf["lna_out"][0] / rf["pin"][0]), complex(lna["lna_out"][0]), change, divider)
-                      for rf, lna in zip(rf_states, lna_states)) / len(rf_states)
-        readings[f"rf_gain_frozen_{name}"] = model_fit.rf_gain(rf_states, name)
+        fitted, read = fit_channel(run, name, frozen, lambda hz: model_fit.rf_gain(rf_states, name, hz), channel["pole_hz"])
+        parameters.update(fitted)
+        readings.update(read)
+        readings[f"rf_gain_frozen_{name}"] = model_fit.rf_gain(rf_states, name, RF_HZ)
         parameters.update({
-            f"rf_gain_{name}": rf_gain,
-            f"conversion_{name}": conversion,
             f"mixer_gain_{name}": mixer_gain,
             f"baseband_gain_{name}": baseband_gain,
-            f"third_order_{name}": third_order,
             f"pole_hz_{name}": channel["pole_hz"],
             f"notch_hz_{name}": channel["notch_hz"],
             f"supply_gain_{name}": model_fit.supply_gain(supply_states, name),
@@ -242,8 +278,9 @@ def main():
         pool = ThreadPoolExecutor(max_workers=1)
         comparison_run = pool.submit(simulate, "model_frontend", folder, header, netlist)
 
-        for deck in ("model_rf", "model_channel_ac", "model_mixer", "model_im3"):
-            simulate(deck, folder, header, netlist)
+        for deck in ("model_running", "model_rf", "model_channel_ac"):
+            spent = simulate(deck, folder, header, netlist)
+            print(f"cpu {deck}: {spent / 60:.2f} min")
         parameters, readings = fit(folder, vdd)
         (folder / "model_card.spice").write_text(model_fit.model_card("karif_fit", parameters))
         for name, value in sorted(parameters.items()):
@@ -257,10 +294,12 @@ def main():
         if compiled.returncode != 0 or not (folder / "karif_rx.osdi").is_file():
             raise SimulationError(f"openvaf failed, see {folder / 'openvaf.log'}")
 
-        simulate("model_twotone", folder, header)
+        spent = simulate("model_twotone", folder, header)
+        print(f"cpu model_twotone: {spent / 60:.2f} min")
         model, model_gains = model_figures(folder)
         for name, value in model.items():
             emit(name, value)
+        emit("iip3_cubic_dbm", model_fit.model_intercept_dbm(parameters, BASEBAND_HZ))
         for name, value in model_gains.items():
             emit(f"model_gain_{name}_db", value)
 

@@ -2,7 +2,7 @@ Karif model fit: channel response from the Gm input, LO quad frozen in each stat
 
 * supply, and the LNA output at VDD as Ld holds it
 vdd vdd 0 {vdd}
-vrf rfin vdd dc 0 ac 0
+vrf rfin vdd 0
 
 * differential ac current into the Gm inputs
 iinject xch.gn xch.gp dc 0 ac 1
@@ -14,8 +14,8 @@ iinject xch.gn xch.gp dc 0 ac 1
 set wr_singlescale
 set wr_vecnames
 
-* state 1: the sweep for the pole and notch, then whole MHz points for the mixer
-* transient's offset and the third harmonic of the linearity run
+* state 1: the sweep for the pole and notch, then whole MHz points for the running
+* transient's offsets and the baseband stage at 1 MHz
 ac dec 50 100 100e6
 let gm = v(xch.gp) - v(xch.gn)
 let gate = v(xch.bgp) - v(xch.bgn)
@@ -26,15 +26,6 @@ let gm = v(xch.gp) - v(xch.gn)
 let gate = v(xch.bgp) - v(xch.bgn)
 let bb = v(bbp) - v(bbn)
 wrdata model_channel_points_state1.txt gm gate bb
-alter iinject acmag=0
-alter vrf acmag=1
-ac lin 1 2.45e9 2.45e9
-let gm = v(xch.gp) - v(xch.gn)
-let rf = v(rfin)
-let rf_current = -i(vrf)
-wrdata model_channel_rf_state1.txt gm rf rf_current
-alter vrf acmag=0
-alter iinject acmag=1
 
 * state 2
 alterparam state=0
@@ -49,15 +40,6 @@ let gm = v(xch.gp) - v(xch.gn)
 let gate = v(xch.bgp) - v(xch.bgn)
 let bb = v(bbp) - v(bbn)
 wrdata model_channel_points_state2.txt gm gate bb
-alter iinject acmag=0
-alter vrf acmag=1
-ac lin 1 2.45e9 2.45e9
-let gm = v(xch.gp) - v(xch.gn)
-let rf = v(rfin)
-let rf_current = -i(vrf)
-wrdata model_channel_rf_state2.txt gm rf rf_current
-alter vrf acmag=0
-alter iinject acmag=1
 .endc
 
 .end

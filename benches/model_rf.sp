@@ -14,9 +14,6 @@ vvdd vdd 0 dc {vdd} ac 0
 vrf rf_src 0 dc 0 ac 1
 rrf rf_src rf_in 50
 
-* probe for the LNA output impedance with both channels frozen
-ilna 0 xdut.lna_out dc 0 ac 0
-
 .include frontend_pins.spice
 .include frontend_frozen.spice
 
@@ -24,19 +21,13 @@ ilna 0 xdut.lna_out dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 
-* state 1
-ac lin 1 2.441e9 2.441e9
+* state 1: RF gain from the tone at LO + 1 MHz to the running fit's reading points, then the supply
+ac lin 25 2.441e9 2.465e9
 let gm_i = v(xdut.xch_i.gp) - v(xdut.xch_i.gn)
 let gm_q = v(xdut.xch_q.gp) - v(xdut.xch_q.gn)
 let pin = v(rf_in)
-let lna_out = v(xdut.lna_out)
-wrdata model_rf_state1.txt gm_i gm_q pin lna_out
+wrdata model_rf_state1.txt gm_i gm_q pin
 alter vrf acmag=0
-alter ilna acmag=1
-ac lin 1 2.441e9 2.441e9
-let lna_out = v(xdut.lna_out)
-wrdata model_lna_out_state1.txt lna_out
-alter ilna acmag=0
 alter vvdd acmag=1
 ac lin 1 1e6 1e6
 let bb_i = v(bb_ip) - v(bb_in)
@@ -49,19 +40,12 @@ alterparam state=0
 reset
 alter vrf acmag=1
 alter vvdd acmag=0
-alter ilna acmag=0
-ac lin 1 2.441e9 2.441e9
+ac lin 25 2.441e9 2.465e9
 let gm_i = v(xdut.xch_i.gp) - v(xdut.xch_i.gn)
 let gm_q = v(xdut.xch_q.gp) - v(xdut.xch_q.gn)
 let pin = v(rf_in)
-let lna_out = v(xdut.lna_out)
-wrdata model_rf_state2.txt gm_i gm_q pin lna_out
+wrdata model_rf_state2.txt gm_i gm_q pin
 alter vrf acmag=0
-alter ilna acmag=1
-ac lin 1 2.441e9 2.441e9
-let lna_out = v(xdut.lna_out)
-wrdata model_lna_out_state2.txt lna_out
-alter ilna acmag=0
 alter vvdd acmag=1
 ac lin 1 1e6 1e6
 let bb_i = v(bb_ip) - v(bb_in)

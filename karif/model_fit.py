@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from karif.errors import MeasurementError
-from karif.tone import phasor
+from karif.intermod import power_dbm
 
 CHANNELS = ("i", "q")
 SWITCHING = 2 / math.pi
@@ -17,11 +17,11 @@ def ratio(numerator, denominator, what):
     return numerator / denominator
 
 
-def rf_gain(states, channel):
+def rf_gain(states, channel, frequency_hz):
     """Mean magnitude over the LO states of the Gm input over the pin, from .ac tables at RF."""
     if not states:
         raise MeasurementError("no LO state given for the RF gain")
-    gains = [abs(ratio(table[f"gm_{channel}"][0], table["pin"][0], "RF gain")) for table in states]
+    gains = [abs(ratio(at(table, f"gm_{channel}", frequency_hz), at(table, "pin", frequency_hz), "RF gain")) for table in states]
     return float(np.mean(gains))
 
 
@@ -30,8 +30,15 @@ def supply_gain(states, channel):
     if not states:
         raise MeasurementError("no LO state given for the supply coupling")
     gains = [complex(ratio(table[f"bb_{channel}"][0], table["supply"][0], "supply gain")) for table in states]
-    worst = max(gains, key=abs)
-    return math.copysign(abs(worst), worst.real)
+    return signed_magnitude(max(gains, key=abs))
+
+
+def signed_magnitude(value):
+    """Magnitude of a complex coefficient with the sign of its real part."""
+    value = complex(value)
+    if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+        raise MeasurementError(f"coefficient {value} is not finite")
+    return math.copysign(abs(value), value.real)
 
 
 def log_crossing(frequency, magnitude, level, low, high):
@@ -121,54 +128,93 @@ def low_frequency_conversion(offsets, factors, frozen_pole_hz):
     return factor, running_pole
 
 
-def running_rf_gain(pin_to_lna, lna_impedance, admittance_change, divider, channels=2):
-    """Pin to Gm input gain while the quads switch.
+def effective_drive(amplitudes, index):
+    """Drive that a cubic stage compresses tone index by: its own amplitude squared plus twice each other's.
 
-    The LNA output is taken as a Norton source into its frozen load impedance, to which each
-    channel adds the change of its RF input admittance when it runs; divider is the running
-    ratio of Gm input to LNA output.
+    For y = g (x + c x^3) and tones of amplitudes A_k at unrelated frequencies, the output at
+    tone k is g A_k (1 + 3/4 c (A_k^2 + 2 sum of the other A_j^2)).
     """
-    loaded = pin_to_lna / (1 + channels * admittance_change * lna_impedance)
-    return abs(loaded * divider)
+    if not 0 <= index < len(amplitudes):
+        raise MeasurementError(f"no tone {index} among {len(amplitudes)}")
+    squares = [abs(amplitude) ** 2 for amplitude in amplitudes]
+    return squares[index] + 2 * (sum(squares) - squares[index])
 
 
-def harmonics(time, value, frequency, start, stop):
-    """Phasors of the fundamental and the third harmonic."""
-    return phasor(time, value, frequency, start, stop), phasor(time, value, 3 * frequency, start, stop)
+def compression_cubic(first, second):
+    """Small-signal gain g and cubic coefficient c of a stage y = g (x + c x^3) from one tone at two drives.
 
-
-def third_order(gm, gate, output, gate_shape, output_shape):
-    """Third-order coefficients of the Gm stage and of the baseband stage from one tone.
-
-    gm, gate and output are (fundamental, third harmonic) phasors at the Gm input, the
-    baseband gate and the output. gate_shape and output_shape are the linear responses at
-    the third harmonic over those at the fundamental, from Gm input to gate and from gate
-    to output. The Gm stage is taken as x + c1 x^3 ahead of its filter, the baseband stage
-    as u + c2 u^3 ahead of its own; c1 is in 1/V^2 at the Gm input and c2 at the gate.
+    first and second are (gain, drive) pairs: the tone's output over input phasor and the
+    effective drive at the stage input, in either order. Both results are complex, so a
+    stage whose phase moves with the drive keeps that in c.
     """
-    gm_fundamental, _ = gm
-    gate_fundamental, gate_harmonic = gate
-    output_fundamental, output_harmonic = output
-    if min(abs(gm_fundamental), abs(gate_fundamental), abs(output_fundamental)) == 0:
-        raise MeasurementError("no fundamental at one of the nodes of the linearity run")
-    if gate_shape == 0 or output_shape == 0:
-        raise MeasurementError("zero response at the third harmonic")
+    (gain_low, drive_low), (gain_high, drive_high) = sorted((first, second), key=lambda pair: pair[1])
+    for gain, drive in ((gain_low, drive_low), (gain_high, drive_high)):
+        if not (math.isfinite(abs(gain)) and math.isfinite(drive)) or gain == 0 or drive <= 0:
+            raise MeasurementError(f"gain {gain} at drive {drive} V^2 cannot be fitted")
+    if drive_high < 1.5 * drive_low:
+        raise MeasurementError(f"drives of {drive_low:.4g} and {drive_high:.4g} V^2 are too close to separate a cubic")
+    slope = (gain_high - gain_low) / (drive_high - drive_low)
+    small_signal = gain_low - slope * drive_low
+    if small_signal == 0:
+        raise MeasurementError("the small-signal gain extrapolates to zero")
+    return complex(small_signal), complex(4 / 3 * slope / small_signal)
 
-    gm_stage = 4 * gate_harmonic / (gate_shape * gate_fundamental * gm_fundamental**2)
-    passed = output_harmonic * gate_fundamental / (output_shape * output_fundamental)
-    baseband_stage = 4 * (passed - gate_harmonic) / gate_fundamental**3
-    return gm_stage.real, baseband_stage.real
 
+def intermodulation_cubic(product, gain, first, second):
+    """Cubic coefficient c of a stage y = g (x + c x^3) from its product at 2 f1 - f2.
 
-def gate_third_order(gm_stage, baseband_stage, switching_gate_gain):
-    """The one coefficient at the baseband gate that carries both stages while the quad switches.
-
-    The Gm stage's products are commutated with its fundamentals, so it appears at the gate
-    divided by the square of the running gain from Gm input to gate.
+    first and second are the input phasors of the tones at f1 and f2, product the output
+    phasor at 2 f1 - f2 and gain the stage's small-signal gain; x^3 holds 3/4 A1^2 conj(A2)
+    at that frequency.
     """
-    if switching_gate_gain <= 0:
-        raise MeasurementError("the running gain to the gate must be positive")
-    return baseband_stage + gm_stage / switching_gate_gain**2
+    drive = gain * first**2 * complex(second).conjugate()
+    if drive == 0 or not math.isfinite(abs(drive)) or not math.isfinite(abs(product)):
+        raise MeasurementError("a tone or the gain of the intermodulation reading is zero or not finite")
+    return complex(4 / 3 * product / drive)
+
+
+def small_signal(gain, coefficient, drive):
+    """A tone's gain with the compression of a cubic stage at this drive taken out."""
+    return gain / (1 + 0.75 * coefficient * drive)
+
+
+def pin_third_order(rf_stage, mixer_stage, rf_gain):
+    """Cubic coefficient at the pin of the RF stage followed by the mixer, both ahead of the channel pole.
+
+    The mixer's coefficient is referred to the Gm input, so it reaches the pin multiplied by
+    the square of the RF gain magnitude.
+    """
+    return rf_stage + mixer_stage * abs(rf_gain) ** 2
+
+
+def intercept_dbm(pin_coefficient, gate_coefficient, pin_to_gate):
+    """IIP3 at the pin of a path with a cubic at the pin and another at the baseband gate.
+
+    Two tones of amplitude A give IM3 over fundamental 3/4 |c| A^2, where c is the pin
+    coefficient plus the gate coefficient times the square of the gain from pin to gate,
+    so the intercept amplitude is sqrt(4 / (3 |c|)) into 50 ohm.
+    """
+    total = pin_coefficient + gate_coefficient * pin_to_gate**2
+    if not math.isfinite(total):
+        raise MeasurementError(f"third-order coefficient {total} is not finite")
+    if total == 0:
+        raise MeasurementError("no third-order term, so the intercept is unbounded")
+    return power_dbm(math.sqrt(4 / (3 * abs(total))))
+
+
+def model_intercept_dbm(parameters, frequency_hz):
+    """The worse channel's IIP3 that the model's own cubics give for tones near this baseband frequency."""
+    intercepts = []
+    for channel in CHANNELS:
+        try:
+            gain = (parameters[f"rf_gain_{channel}"] * parameters[f"conversion_{channel}"] * SWITCHING
+                    * parameters[f"mixer_gain_{channel}"]
+                    * shape(frequency_hz, parameters[f"notch_hz_{channel}"], parameters[f"pole_hz_{channel}"]))
+            intercepts.append(intercept_dbm(parameters[f"rf_third_order_{channel}"],
+                                            parameters[f"gate_third_order_{channel}"], gain))
+        except KeyError as missing:
+            raise MeasurementError(f"no model parameter {missing.args[0]}") from None
+    return min(intercepts)
 
 
 def gain_error_db(model_gains, transistor_figures):

@@ -22,7 +22,8 @@ module karif_rx(RF_IN, LO_IP, LO_IN, LO_QP, LO_QN, BB_IP, BB_IN, BB_QP, BB_QN, V
     parameter real conversion_i = 0.9 from (0:inf);
     parameter real mixer_gain_i = 10.0 from (0:inf);
     parameter real baseband_gain_i = 2.0 from (0:inf);
-    parameter real third_order_i = 0.0;
+    parameter real rf_third_order_i = 0.0;
+    parameter real gate_third_order_i = 0.0;
     parameter real pole_hz_i = 15e6 from (0:inf);
     parameter real notch_hz_i = 5e3 from (0:inf);
     parameter real supply_gain_i = 0.0;
@@ -32,12 +33,13 @@ module karif_rx(RF_IN, LO_IP, LO_IN, LO_QP, LO_QN, BB_IP, BB_IN, BB_QP, BB_QN, V
     parameter real conversion_q = 0.9 from (0:inf);
     parameter real mixer_gain_q = 10.0 from (0:inf);
     parameter real baseband_gain_q = 2.0 from (0:inf);
-    parameter real third_order_q = 0.0;
+    parameter real rf_third_order_q = 0.0;
+    parameter real gate_third_order_q = 0.0;
     parameter real pole_hz_q = 15e6 from (0:inf);
     parameter real notch_hz_q = 5e3 from (0:inf);
     parameter real supply_gain_q = 0.0;
 
-    real rf, ripple, mixed_i, mixed_q, gate_i, gate_q, out_i, out_q;
+    real rf, rf_i, rf_q, ripple, mixed_i, mixed_q, gate_i, gate_q, out_i, out_q;
 
     analog begin
         // port loads
@@ -47,10 +49,14 @@ module karif_rx(RF_IN, LO_IP, LO_IN, LO_QP, LO_QN, BB_IP, BB_IN, BB_QP, BB_QN, V
         I(LO_QP, VSS) <+ V(LO_QP, VSS) / lo_resistance;
         I(LO_QN, VSS) <+ V(LO_QN, VSS) / lo_resistance;
 
-        // commutation by the sign of each LO pair
+        // third-order terms of the LNA, the Gm stage and the quad, referred to the pin
         rf = V(RF_IN, VSS);
-        mixed_i = rf_gain_i * conversion_i * mixer_gain_i * rf * tanh(lo_sharpness * V(LO_IP, LO_IN));
-        mixed_q = rf_gain_q * conversion_q * mixer_gain_q * rf * tanh(lo_sharpness * V(LO_QP, LO_QN));
+        rf_i = rf + rf_third_order_i * rf * rf * rf;
+        rf_q = rf + rf_third_order_q * rf * rf * rf;
+
+        // commutation by the sign of each LO pair
+        mixed_i = rf_gain_i * conversion_i * mixer_gain_i * rf_i * tanh(lo_sharpness * V(LO_IP, LO_IN));
+        mixed_q = rf_gain_q * conversion_q * mixer_gain_q * rf_q * tanh(lo_sharpness * V(LO_QP, LO_QN));
 
         // first-order channel pole, v + ddt(v) / (2 pi fp) = mixed
         I(pole_i) <+ V(pole_i) - mixed_i;
@@ -68,8 +74,8 @@ module karif_rx(RF_IN, LO_IP, LO_IN, LO_QP, LO_QN, BB_IP, BB_IN, BB_QP, BB_QN, V
 
         // baseband stage with its third-order term, and the supply coupling
         ripple = V(VDD, VSS) - vdd_nominal;
-        out_i = baseband_gain_i * (gate_i + third_order_i * gate_i * gate_i * gate_i) + supply_gain_i * ripple;
-        out_q = baseband_gain_q * (gate_q + third_order_q * gate_q * gate_q * gate_q) + supply_gain_q * ripple;
+        out_i = baseband_gain_i * (gate_i + gate_third_order_i * gate_i * gate_i * gate_i) + supply_gain_i * ripple;
+        out_q = baseband_gain_q * (gate_q + gate_third_order_q * gate_q * gate_q * gate_q) + supply_gain_q * ripple;
 
         V(BB_IP, VSS) <+ output_common_mode + out_i / 2;
         V(BB_IN, VSS) <+ output_common_mode - out_i / 2;
