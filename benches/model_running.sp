@@ -11,7 +11,7 @@ Karif model fit: whole front end with both quads running, tones 5 and 25 MHz abo
 .options reltol=1e-3
 
 .param small_dbm=-45
-.param large_dbm=-30
+.param large_dbm=-35
 .param small_emf={sqrt(400 * pwr(10, (small_dbm - 30) / 10))}
 .param step_emf={sqrt(400 * pwr(10, (large_dbm - 30) / 10)) - small_emf}
 

@@ -1,71 +1,120 @@
 # Behavioural model of the front end
 
-`model/karif_rx.va` is a continuous-time Verilog-A model of both channels, compiled by OpenVAF and run in ngspice through OSDI. It presents 50 ohm at RF_IN and at each LO pin, takes the RF pin voltage, and mixes it by a smooth sign of each LO pair. Each channel then has its first-order pole, the notch high-pass, a baseband stage with a third-order term, and a supply-coupling term. The pole and notch states are internal nodes built from `ddt`, so nothing in the model depends on events, which OpenVAF would compile and then get wrong.
+`model/karif_rx.va` is a continuous-time Verilog-A model of both channels, compiled by OpenVAF and run in ngspice through OSDI. It presents 50 ohm at RF_IN and at each LO pin, takes the RF pin voltage through a cubic that stands for the LNA, the Gm stage and the quad, and mixes it by a smooth sign of each LO pair. Each channel then has its first-order pole, the notch high-pass, a baseband stage with its own cubic, and a supply-coupling term. The pole and notch states are internal nodes built from `ddt`, so nothing in the model depends on events, which OpenVAF would compile and then get wrong.
 
 ## Equations
 
 For channel I (channel Q is the same with its own parameters and LO_QP, LO_QN):
 
 ```
-m(t)    = rf_gain_i * conversion_i * mixer_gain_i * V(RF_IN) * tanh(lo_sharpness * V(LO_IP, LO_IN))
+x(t)    = V(RF_IN) + rf_third_order_i * V(RF_IN)^3
+m(t)    = rf_gain_i * conversion_i * mixer_gain_i * x * tanh(lo_sharpness * V(LO_IP, LO_IN))
 p + dp/dt / (2 pi pole_hz_i)   = m            (channel pole)
 n + dn/dt / (2 pi notch_hz_i)  = p            (low-pass copy for the notch)
 u       = p - n                              (baseband gate)
-out_i   = baseband_gain_i * (u + third_order_i * u^3) + supply_gain_i * (V(VDD) - vdd_nominal)
+out_i   = baseband_gain_i * (u + gate_third_order_i * u^3) + supply_gain_i * (V(VDD) - vdd_nominal)
 V(BB_IP) = output_common_mode + out_i / 2,  V(BB_IN) = output_common_mode - out_i / 2
 ```
 
 The tanh of 50 V^-1 times the 0.4 V LO difference at the pins gives a fundamental within 0.01 dB of the 2/pi of a hard switch, so the model's conversion gain at 1 MHz is 2/pi times the product of the gains and the notch and pole responses. The model decks need a time step of 5 ps to resolve the commutation edges. At 20 ps the gain reads 0.06 dB high.
 
+The pin cubic also makes products near three times the carrier. They reach baseband through the third LO harmonic at 3.0 to 3.6 MHz, clear of the tone and product bins.
+
 ## Parameters and how each is fitted
 
-Every parameter comes from block runs at the corner being judged, simulated by the `model` bench through the corner header and the cells of that corner (the channel from its extraction). Channel I and Q are one drawn cell, so the channel runs are made on channel I alone and serve both.
+Every parameter comes from block runs at the corner being judged, simulated by the `model` bench through the corner header and the cells of that corner (the channel from its extraction). The running quantities come from one transient of the whole front end, `model_running.sp`, with both quads switching and the LNA loaded by both running channels, so channel I and Q get their own values. The frozen quantities come from channel I alone, since both channels are one drawn cell.
 
 | Parameter | Quantity | Block run and method |
 |---|---|---|
-| `rf_gain` | Pin to Gm input (gp - gn) with the quads running, V/V | `model_rf.sp`: whole front end, quads frozen in each state, .ac at 2.441 GHz for pin to LNA output and the LNA output impedance. `model_mixer.sp` gives the channel's RF input admittance and Gm divider while it runs, and `model_channel_ac.sp` the frozen admittance. The LNA output is loaded with the admittance change of both channels |
-| `conversion` | Running over 2/pi of frozen gain, at low offset | `model_mixer.sp`: channel I with both of its limiters driven by the LO, tones 10 and 25 MHz above the LO at the Gm input, settle released at 0.2 us, window 0.25 to 0.45 us at reltol 1e-3. Divided by the frozen gain at the same offsets, then carried to low offset (see below) |
+| `rf_gain` | Pin to Gm input (gp - gn) with the quads running, V/V | `model_running.sp`, small window, tone at LO + 5 MHz, compression taken out. Carried to 2.441 GHz by the frozen .ac of `model_rf.sp` (2.441 to 2.465 GHz) |
+| `conversion` | Running over 2/pi of frozen gain, at low offset | `model_running.sp`, small window, Gm input to output at 5 and 25 MHz over the frozen gain of `model_channel_ac.sp` at the same offsets, then carried to low offset (see below) |
 | `mixer_gain` | Frozen gain from Gm input to the baseband gate, mid-band | Mid-band gain of the `model_channel_ac.sp` sweep over `baseband_gain` |
 | `baseband_gain` | Gate to differential output at 1 MHz | `model_channel_ac.sp`, mean of both frozen states |
 | `pole_hz`, `notch_hz` | Corners of the frozen channel | -3 dB points either side of the peak of the Gm input to output sweep, 100 Hz to 100 MHz, mean magnitude of both states |
-| `third_order` | Cubic coefficient at the gate, 1/V^2 | `model_im3.sp`: one 1 MHz tone of about 15 mV into the Gm inputs, quad frozen, third harmonic read at the Gm input, the gate and the output |
+| `rf_third_order` | Cubic at the pin of the LNA, Gm stage and quad, 1/V^2 | `model_running.sp`: the LNA's from the product at 2.425 GHz at the Gm input, the Gm stage and quad's from the compression of the 5 MHz tone from Gm input to gate, referred to the pin |
+| `gate_third_order` | Cubic of the baseband stage at the gate, 1/V^2 | `model_running.sp`: compression of the 5 MHz tone from gate to output |
 | `supply_gain` | Differential output over VDD ripple at 1 MHz | `model_rf.sp`, .ac on VDD with the quads frozen, the larger of the two states, signed by its real part |
 
-The conversion factor rises with the offset, because the running channel has its pole above the frozen one (15.6 against 14.5 MHz at typ). With k0 the factor at low offset and fr the running pole, the ratio at offset f is k0 sqrt(1 + (f/fp)^2) / sqrt(1 + (f/fr)^2), and the two offsets give both. At typ the factor read 0.868 at 10 MHz and 0.896 at 25 MHz, which gives 0.848 at low offset. A separate run at 40 MHz read 0.915 where this predicts 0.913.
+### The running transient
 
-The third-order coefficient is fitted stage by stage. The Gm stage is taken as x + c1 x^3 ahead of the mixer pole and the baseband stage as u + c2 u^3, and the harmonics at the three nodes give c1 and c2 after the frozen responses at 3 MHz and 1 MHz are divided out. When the quad switches, the Gm stage's products are commutated with its fundamentals, so the model carries a single coefficient at the gate, c2 + c1 / G^2, where G is the running gain from Gm input to gate (2/pi times the conversion factor times the frozen gain). At typ c1 is -7.18 and c2 is -1.03 1/V^2, and the folded coefficient is -2.13 1/V^2, so the Gm stage contributes about half of the products. The LNA's own third-order term and any nonlinearity of the switching quad are not in the model.
+`model_running.sp` drives the antenna pin through 50 ohm with two tones, 5 and 25 MHz above a 2.44 GHz LO, started at 0.21 us just after the settle release at 0.2 us. Both are at -45 dBm for the small window (0.25 to 0.45 us). At 0.45 us a second source in series raises the 5 MHz tone to -35 dBm in phase, and the large window runs from 0.5 to 0.7 us. Each window of 200 ns holds whole cycles of the LO, both tones, both offsets and the product at 2.425 GHz. The fit reads the tones at the pin, the Gm input, the baseband gate and the output of each channel, and refuses the run if a gate pair strays from VCM.
+
+### Third order from compression
+
+A stage y = g (x + c x^3) driven by tones of amplitude A_k passes tone k with gain g (1 + 3/4 c D_k), where D_k = A_k^2 + 2 times the sum of the other tones' A_j^2. The same stage gives two equal tones of amplitude A a product at 2 f1 - f2 of 3/4 c A^3 over a fundamental of A. So the compression of one tone between two drives gives c, and c gives the intercept, sqrt(4 / (3 |c|)) at the stage input. The fit takes c complex from the tone's gain in both windows (`compression_cubic`), and the model keeps its magnitude with the sign of its real part.
+
+The Gm stage and quad (Gm input to gate) and the baseband stage (gate to output) are fitted this way. The LNA is not. The large tone lifts the mean voltage of the LNA gate, which floats on the series DC cap and the input-device capacitance, by about 12 mV at typ. That shift relaxes through the bias resistor with a time constant of about 0.43 us and meanwhile raises the LNA's gain, by 0.40 dB in the large window at typ. The gain is as large for the small 25 MHz tone as for the large one, where a cubic would give twice as much, so it is a bias shift and not a third-order term. The LNA's cubic is instead read from its product at 2.425 GHz (2 f1 - f2, tones 20 MHz apart) at the Gm input, c = 4/3 P / (g A1^2 conj(A2)) (`intermodulation_cubic`).
+
+The two cubics ahead of the pole are folded into one at the pin, c_rf + c_mixer |g_rf|^2, summed as complex numbers. At typ the LNA's is +105 1/V^2 at 22 degrees (it expands), and the Gm stage and quad's is -14.0 1/V^2 at the Gm input, about -560 at the pin, so the Gm stage and quad set most of the products and the LNA takes back about a sixth.
+
+Placing the Gm stage and quad's cubic ahead of the pole assumes that its cause sits there. Any share that comes from the quad's output swing acts after the pole, where the 5 MHz tone is 0.4 dB below a 1 MHz tone, so that share is read 0.4 dB low.
+
+### Conversion factor
+
+The conversion factor rises with the offset, because the running channel has its pole above the frozen one (15.9 against 14.5 MHz at typ). With k0 the factor at low offset and fr the running pole, the ratio at offset f is k0 sqrt(1 + (f/fp)^2) / sqrt(1 + (f/fr)^2), and the two offsets give both. The 5 MHz factor comes from the small-signal gains of the compression fit. The 25 MHz factor is read in the small window with the compression of both stages at that window's drive taken out.
+
+### Check of the cubic relation on the model
+
+The bench prints `iip3_cubic_dbm`, the worse channel's intercept that the relation above predicts from the fitted parameters: the pin cubic plus the gate cubic times the square of the model's gain from pin to gate at 1 MHz. It is set against the model's own two-tone `iip3_dbm`.
 
 ## The model bench
 
-`python3 -m benches.model` runs the four block decks, fits, writes `model_card.spice`, compiles the model with OpenVAF in the run folder, and runs `model_twotone.sp` on the model alone: two tones 1.0 and 1.2 MHz above a 2.44 GHz LO at -40 and at -35 dBm each, then one tone at -40 dBm. It prints `iip3_dbm` (the worse level, channel and product), the IM3 slope between the levels and the floor of the one-tone run in the product bins. It then runs `model_frontend.sp`, one transistor transient of the whole front end (tone at LO + 1 MHz, -40 dBm, settle released at 0.4 us, window 0.5 to 1.5 us, reltol 1e-3), and prints `gain_error_db`, the larger of the I and Q differences between the model's conversion gain at 1 MHz and the transistors'. The fit never reads that transient. It also prints the running RF gain seen in it against the fitted one, for reference. Any ngspice or OpenVAF failure ends the bench with a non-zero exit.
+`python3 -m benches.model` runs the three block decks, fits, writes `model_card.spice`, compiles the model with OpenVAF in the run folder, and runs `model_twotone.sp` on the model alone: two tones 1.0 and 1.2 MHz above a 2.44 GHz LO at -40 and at -35 dBm each, then one tone at -40 dBm. It prints `iip3_dbm` (the worse level, channel and product), the IM3 slope between the levels and the floor of the one-tone run in the product bins. It then runs `model_frontend.sp`, one transistor transient of the whole front end (tone at LO + 1 MHz, -40 dBm, settle released at 0.4 us, window 0.5 to 1.5 us, reltol 1e-3), and prints `gain_error_db`, the larger of the I and Q differences between the model's conversion gain at 1 MHz and the transistors'. The fit never reads that transient. It also prints the running RF gain seen in it against the fitted one, for reference, and the CPU time of each block deck. Any ngspice or OpenVAF failure ends the bench with a non-zero exit.
 
-The transistor transient starts first and runs beside the block runs, the fit and the model runs, so the bench keeps two cores busy for about the length of the transient. In the single-corner runs below, made when the decks still ran one after another, typ took 9.3 CPU-minutes, of which the transistor transient took 7.2 and the block runs and the model runs 2.1. fast_cold took 11.3 CPU-minutes.
+The comparison transient starts first and runs beside the block runs, the fit and the model runs, so the bench keeps two cores busy for about the length of the comparison.
 
 ## Results
 
-Runs of `signoff sim signoff/karif.toml model` with the channel from its extraction and the other blocks from their schematics.
+Runs of `signoff sim signoff/karif.toml model --corner CORNER -j 2` with the channel from its extraction and the other blocks from their schematics. Model figures come from the model, transistor gains from the bench's own comparison transient (extracted channel).
 
-| Corner | Run | Model gain (model) | Transistor gain (extracted channel) | gain_error_db | Model IIP3 (model) | IM3 slope | Floor below IM3 | CPU |
+| Corner | Run | Model gain (model) | Transistor gain (extracted channel) | gain_error_db | Model IIP3 at -40 / -35 dBm (model) | iip3_cubic_dbm (model) | IM3 slope | CPU |
 |---|---|---|---|---|---|---|---|---|
-| typ | `typ2` | 30.63 dB | 30.24 dB | 0.40 dB | -16.65 dBm | 3.00 | 39.0 dB | 9.3 min |
-| slow_hot | `slow_hot1` | 28.60 dB | 28.07 dB | 0.53 dB | -16.50 dBm | 3.00 | 42.2 dB | 9.9 min |
-| fast_cold | `fast_cold1` | 31.52 dB | 31.20 dB | 0.32 dB | -16.73 dBm | 3.00 | 35.6 dB | 11.3 min |
+| typ | `run_typ2` | 30.24 dB | 30.24 dB | 0.02 dB | -17.41 / -17.40 dBm | -17.43 dBm | 2.94 | 12.0 min |
+SLOW_HOT_ROW
+SLOW_COLD_ROW
+FAST_COLD_ROW
 
-slow_cold was not run in these single-corner runs. In `.ci/run` on a clean clone of commit 257c37c the bench read gain_error_db 0.40, 0.53, 0.45 and 0.32 dB and iip3_dbm -16.64, -16.50, -16.98 and -16.73 dBm at typ, slow_hot, slow_cold and fast_cold (model against the extracted channel). The floor is the one-tone run's level in the product bins, below the two-tone products at -40 dBm, so it costs the intercept less than 0.2 dB. The model reads high at both corners. Of the 0.40 dB at typ, 0.24 dB is RF gain. The running pin to Gm input gain in the transistor transient is 16.05 dB, the fit gives 16.29 dB and the frozen .ac 16.58 dB, so the loading estimate recovers about half of the change. The comparison transient at reltol 1e-3 also reads about 0.13 dB below one at 1e-4.
+The model gain is the worse channel's. The fitted RF gain reads 16.07 dB at typ against 16.05 dB in the comparison transient, where the frozen .ac gives 16.58 dB. The running RF gain is 0.94 times the frozen one at every corner run. The comparison transient at reltol 1e-3 reads about 0.13 dB below one at 1e-4, so the agreement within 0.03 dB is partly that of two transients at the same tolerance. The model's intercept from its own two-tone agrees with `iip3_cubic_dbm` within 0.03 dB at typ. The IM3 slope is a little below 3 because the pin cubic's products pass through the gate cubic too, which adds fifth-order terms.
 
-The model's intercept at typ against the transistor two-tone record (`make twotone`, whole front end, typ, extracted channel, pin level):
+The CPU column is the whole bench on a loaded machine. Of the 12.0 minutes at typ, the running transient took 3.4, the frozen .ac runs 0.4, the model runs 0.7 and the comparison transient the rest. The same bench before this fit took 9.9 minutes on the same machine (run `base_typ`), 0.6 minutes more than it took unloaded.
 
-| Input per tone | Model IIP3 (model, `typ2`) | Transistor IIP3 (extracted channel, `make twotone`) |
-|---|---|---|
-| -40 dBm | -16.52 dBm | -17.55 dBm |
-| -35 dBm | -16.65 dBm | -17.61 dBm |
+### Intercept against the transistors
 
-The model is about 1 dB optimistic. A first fit with the frozen RF gain and the conversion factor at one offset read -17.04 and -17.18 dBm, closer but with a model gain 1.1 dB high. The remaining difference is third-order distortion that the frozen block runs do not see, most likely in the LNA and the switching quad, so the `iip3` row's margin (3.3 dB at typ on the model) should be read as about 2.3 dB on the transistors.
+The transistor intercepts come from the two-tone of the whole front end (`make twotone`, extracted channel, worse of I and Q and of both products): typ from doc/twotone.md, the other corners as given in the architecture's "Where the design stands".
+
+| Corner | Input per tone | Transistors | Model before (run) | Model after (run) |
+|---|---|---|---|---|
+| typ | -40 dBm | -17.55 dBm | -16.52 dBm (`typ2`) | -17.41 dBm (`run_typ2`) |
+| typ | -35 dBm | -17.61 dBm | -16.65 dBm (`typ2`) | -17.40 dBm (`run_typ2`) |
+SLOW_HOT_IIP3
+SLOW_COLD_IIP3
+FAST_COLD_IIP3
+
+The model before had only the frozen Gm stage and baseband stage terms. The `iip3` row takes the model's worse level, so its margin now reads the transistors' within TYP_GAP.
+
+### Stage by stage
+
+The fitted cubics at typ (run `run_typ2`, channel I) and slow_hot (run `run_slow_hot2`, channel I), each referred to its own stage input:
+
+| Stage | Reading | typ | slow_hot |
+|---|---|---|---|
+| LNA and switch (pin to Gm input) | Product at 2.425 GHz | 105 1/V^2 at 22 degrees | SH_RF |
+| Gm stage and quad (Gm input to gate) | Compression, -45 to -35 dBm | -14.0 1/V^2 | SH_MIX |
+| Baseband stage (gate to output) | Compression, -45 to -35 dBm | -1.04 1/V^2 | SH_BB |
+| Sum at the pin | `rf_third_order` | -474 1/V^2 | SH_PIN |
+
+Channel Q reads -10.1 1/V^2 for the Gm stage and quad at typ, and -303 1/V^2 at the pin. The compressions behind these figures are small (-0.12 and -0.08 dB for the Gm stage and quad at typ), and the channels differ by more than the drawn cell explains, so some of the difference is the window-to-window drift of the transient. A large tone of -30 dBm reads the compression 3.4 times larger and the channels closer (-12.9 and -11.3 1/V^2, run `run_typ1`), but the intercept then came out 0.40 dB above the transistors at typ and 0.73 dB at slow_hot (run `run_slow_hot1`), because the Gm stage and quad's effective cubic falls with drive (-12.9 at -30 dBm against -14.0 1/V^2 at -35 dBm for channel I), so a fit at -30 dBm underrates the products of a two-tone at -40 dBm, whose envelope peaks at -34 dBm.
+
+A 1.6 us version of the running transient with the LNA gate saved (typ, large tone at -30 dBm, run `running_long_typ`, made outside the bench) shows the LNA gate 11.6 mV above its bias just after the step, relaxing with a time constant near 0.43 us. The LNA's gain change follows it, from 0.44 dB to 0.06 dB over 1 us, and so does its product at 2.425 GHz, which falls from 108 to 47 1/V^2. The Gm stage and quad and the baseband stage hold their compression within 0.05 dB over the same time.
+
+### What the model leaves out
+
+The LNA's gate-bias shift also moves with the envelope of a two-tone, and at a spacing of 200 kHz its time constant lets about half of it through with a phase lead near 60 degrees. The model has no memory of that kind, and the LNA's cubic it carries is read 50 ns after the step, where the shift still adds to it. The model's other parts are memoryless cubics fitted near -35 dBm, so it misses any change of the products with drive, such as the rise of the transistors' intercept from -40 to -35 dBm at slow_hot.
 
 ## Planted fault
 
-`tests/faults/lna_replica_width.patch` enters the LNA's replica diode as 35 um instead of 3.5 um, a decimal slip. The input device then mirrors 11 to 1 instead of 110 to 1, and the LNA runs at a tenth of its current. The fit reads the LNA's gain from its own .ac run, so the model moves with the circuit. At typ, with the patch applied to a copy and the netlists rebuilt (run `fmodel`, `signoff sim signoff/karif.toml model --corner typ`), the model's conversion gain reads 6.05 dB against 30.63 dB without the slip, the transistors' 6.01 dB, and `gain_error_db` 0.04 dB. The model's own comparison is blind to a slip that the fit reads. In CI this fault is caught by the short `s11` row, which reads -7.24 to -3.44 dB at the four corners with the patch (run `fs11`) against the -10 dB limit. With the patch, the noise figure is 20.2 to 31.1 dB at slow_hot, slow_cold and fast_cold (runs `fnf` and `fnf2`). At typ the whole-front-end operating point of rx_nf fails, so the noise-figure row would error there rather than fail, and it is not the row the fault names.
+`tests/faults/lna_replica_width.patch` enters the LNA's replica diode as 35 um instead of 3.5 um, a decimal slip. The input device then mirrors 11 to 1 instead of 110 to 1, and the LNA runs at a tenth of its current. The fit reads the LNA's gain from its own runs, so the model moves with the circuit. At typ, with the patch applied to a copy and the netlists rebuilt (run `fmodel`, `signoff sim signoff/karif.toml model --corner typ`, made with the earlier fit that took the RF gain from the frozen .ac), the model's conversion gain read 6.05 dB against 30.63 dB without the slip, the transistors' 6.01 dB, and `gain_error_db` 0.04 dB. The model's own comparison is blind to a slip that the fit reads. In CI this fault is caught by the short `s11` row, which reads -7.24 to -3.44 dB at the four corners with the patch (run `fs11`) against the -10 dB limit. With the patch, the noise figure is 20.2 to 31.1 dB at slow_hot, slow_cold and fast_cold (runs `fnf` and `fnf2`). At typ the whole-front-end operating point of rx_nf fails, so the noise-figure row would error there rather than fail, and it is not the row the fault names.
 
-The fault before it wired channel Q in `karif_rx` to the bias line of channel I, as a copied instance line would. The fit does not read that slip, and it was caught by `model_gain`: gain_error_db was 5.98 dB at typ (run `fault_typ`), and 5.49 to 6.77 dB at the other corners in `.ci/run` at commit 257c37c. A fault aimed at `model_gain` reruns the whole model bench, with its 1.5 us transistor transient, at all four corners. signoff runs the three faults side by side with a share of the cores each, so that fault alone took 990 s of CI (doc/failures/ci-time.md). It was dropped from the fault list for that reason. Its patch is in the history up to commit 8609901.
+The fault before it wired channel Q in `karif_rx` to the bias line of channel I, as a copied instance line would. The fit did not read that slip, and it was caught by `model_gain`: gain_error_db was 5.98 dB at typ (run `fault_typ`), and 5.49 to 6.77 dB at the other corners in `.ci/run` at commit 257c37c. A fault aimed at `model_gain` reruns the whole model bench, with its 1.5 us transistor transient, at all four corners. signoff runs the three faults side by side with a share of the cores each, so that fault alone took 990 s of CI (doc/failures/ci-time.md). It was dropped from the fault list for that reason. Its patch is in the history up to commit 8609901. The running transient now fits each channel on its own, so the same slip would reach the model's channel Q and `model_gain` would likely pass. That patch was not rerun.
 
 Two slips in the LNA load were tried first and dropped. A load 13 um long instead of 6.5 um raised the gain by only 2.3 dB, because the loss of Ld sets most of the tank's resistance, and the model's intercept at typ fell to -19.09 dBm, inside the row. A width of 5 um instead of 10 um made the whole-front-end operating point fail, so the row would have failed by a crash.
