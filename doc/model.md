@@ -18,7 +18,7 @@ V(BB_IP) = output_common_mode + out_i / 2,  V(BB_IN) = output_common_mode - out_
 
 The tanh of 50 V^-1 times the 0.4 V LO difference at the pins gives a fundamental within 0.01 dB of the 2/pi of a hard switch, so the model's conversion gain at 1 MHz is 2/pi times the product of the gains and the notch and pole responses. The model decks need a time step of 5 ps to resolve the commutation edges. At 20 ps the gain reads 0.06 dB high.
 
-The pin cubic also makes products near three times the carrier. They reach baseband through the third LO harmonic at 3.0 to 3.6 MHz, clear of the tone and product bins.
+A negative pin cubic turns over at a pin amplitude of 1/sqrt(3 |rf_third_order|), about 27 mV at typ and 19 mV at slow_hot, so the model holds only for tones well below -25 dBm. The pin cubic also makes products near three times the carrier. They reach baseband through the third LO harmonic at 3.0 to 3.6 MHz, clear of the tone and product bins.
 
 ## Parameters and how each is fitted
 
@@ -45,7 +45,7 @@ A stage y = g (x + c x^3) driven by tones of amplitude A_k passes tone k with ga
 
 The Gm stage and quad (Gm input to gate) and the baseband stage (gate to output) are fitted this way. The LNA is not. The large tone lifts the mean voltage of the LNA gate, which floats on the series DC cap and the input-device capacitance, by about 12 mV at typ. That shift relaxes through the bias resistor with a time constant of about 0.43 us and meanwhile raises the LNA's gain, by 0.40 dB in the large window at typ. The gain is as large for the small 25 MHz tone as for the large one, where a cubic would give twice as much, so it is a bias shift and not a third-order term. The LNA's cubic is instead read from its product at 2.425 GHz (2 f1 - f2, tones 20 MHz apart) at the Gm input, c = 4/3 P / (g A1^2 conj(A2)) (`intermodulation_cubic`).
 
-The two cubics ahead of the pole are folded into one at the pin, c_rf + c_mixer |g_rf|^2, summed as complex numbers. At typ the LNA's is +105 1/V^2 at 22 degrees (it expands), and the Gm stage and quad's is -14.0 1/V^2 at the Gm input, about -560 at the pin, so the Gm stage and quad set most of the products and the LNA takes back about a sixth.
+The two cubics ahead of the pole are folded into one at the pin, c_rf + c_mixer |g_rf|^2, summed as complex numbers. At typ the LNA's is +105 1/V^2 at 29 degrees (it expands), and the Gm stage and quad's is -14.0 1/V^2 at the Gm input, about -560 at the pin, so the Gm stage and quad set most of the products and the LNA takes back about a sixth.
 
 Placing the Gm stage and quad's cubic ahead of the pole assumes that its cause sits there. Any share that comes from the quad's output swing acts after the pole, where the 5 MHz tone is 0.4 dB below a 1 MHz tone, so that share is read 0.4 dB low.
 
@@ -70,27 +70,28 @@ Runs of `signoff sim signoff/karif.toml model --corner CORNER -j 2` with the cha
 | Corner | Run | Model gain (model) | Transistor gain (extracted channel) | gain_error_db | Model IIP3 at -40 / -35 dBm (model) | iip3_cubic_dbm (model) | IM3 slope | CPU |
 |---|---|---|---|---|---|---|---|---|
 | typ | `run_typ2` | 30.24 dB | 30.24 dB | 0.02 dB | -17.41 / -17.40 dBm | -17.43 dBm | 2.94 | 12.0 min |
-SLOW_HOT_ROW
-SLOW_COLD_ROW
+| slow_hot | `run_slow_hot2` | 28.07 dB | 28.07 dB | 0.06 dB | -19.82 / -19.93 dBm | -19.77 dBm | 2.93 | 13.3 min |
+| slow_cold | `run_slow_cold2` | 29.90 dB | 29.89 dB | 0.04 dB | -18.03 / -18.06 dBm | -18.04 dBm | 2.94 | 12.7 min |
 FAST_COLD_ROW
 
-The model gain is the worse channel's. The fitted RF gain reads 16.07 dB at typ against 16.05 dB in the comparison transient, where the frozen .ac gives 16.58 dB. The running RF gain is 0.94 times the frozen one at every corner run. The comparison transient at reltol 1e-3 reads about 0.13 dB below one at 1e-4, so the agreement within 0.03 dB is partly that of two transients at the same tolerance. The model's intercept from its own two-tone agrees with `iip3_cubic_dbm` within 0.03 dB at typ. The IM3 slope is a little below 3 because the pin cubic's products pass through the gate cubic too, which adds fifth-order terms.
+The model gain is the worse channel's. The fitted RF gain reads 16.07 dB at typ against 16.05 dB in the comparison transient, where the frozen .ac gives 16.58 dB. The running RF gain is 0.94 times the frozen one at every corner run. The comparison transient at reltol 1e-3 reads about 0.13 dB below one at 1e-4, so the agreement within 0.03 dB is partly that of two transients at the same tolerance. The model's intercept from its own two-tone agrees with `iip3_cubic_dbm` within 0.03 dB at typ. At slow_hot it agrees within 0.05 dB at -40 dBm and reads 0.16 dB lower at -35 dBm, where the IM3 slope of 2.93 shows that the products are no longer purely third-order. The pin cubic's products pass through the gate cubic as well, which adds fifth-order terms that the relation leaves out.
 
-The CPU column is the whole bench on a loaded machine. Of the 12.0 minutes at typ, the running transient took 3.4, the frozen .ac runs 0.4, the model runs 0.7 and the comparison transient the rest. The same bench before this fit took 9.9 minutes on the same machine (run `base_typ`), 0.6 minutes more than it took unloaded.
+The CPU column is the whole bench on a loaded machine. Of the 12.0 minutes at typ, the running transient took 3.4, the frozen .ac runs 0.4, the model runs 0.7 and the comparison transient the rest. The same bench before this fit took 9.9 minutes on the same machine (run `base_typ`) and 9.3 minutes in an earlier, quieter run (`typ2`).
 
 ### Intercept against the transistors
 
-The transistor intercepts come from the two-tone of the whole front end (`make twotone`, extracted channel, worse of I and Q and of both products): typ from doc/twotone.md, the other corners as given in the architecture's "Where the design stands".
+The transistor intercepts come from the two-tone of the whole front end (`make twotone`, extracted channel, worse of I and Q and of both products): typ from the record "Two-tone linearity of the whole front end" (Results), the other corners as given in the architecture's "Where the design stands". Those records do not name their run folders.
 
 | Corner | Input per tone | Transistors | Model before (run) | Model after (run) |
 |---|---|---|---|---|
 | typ | -40 dBm | -17.55 dBm | -16.52 dBm (`typ2`) | -17.41 dBm (`run_typ2`) |
 | typ | -35 dBm | -17.61 dBm | -16.65 dBm (`typ2`) | -17.40 dBm (`run_typ2`) |
-SLOW_HOT_IIP3
-SLOW_COLD_IIP3
+| slow_hot | -40 dBm | -19.99 dBm | -16.50 dBm, worse level (`slow_hot1`) | -19.82 dBm (`run_slow_hot2`) |
+| slow_hot | -35 dBm | -19.51 dBm | | -19.93 dBm (`run_slow_hot2`) |
+| slow_cold | worse level | -18.3 dBm | -16.98 dBm (`.ci/run` at 257c37c) | -18.06 dBm (`run_slow_cold2`) |
 FAST_COLD_IIP3
 
-The model before had only the frozen Gm stage and baseband stage terms. The `iip3` row takes the model's worse level, so its margin now reads the transistors' within TYP_GAP.
+The model before had only the frozen Gm stage and baseband stage terms. The `iip3` row takes the model's worse level. At slow_hot that is now -19.93 dBm against the row's -20 dBm, a margin of 0.07 dB, where the transistors read -19.99 dBm at -40 dBm per tone.
 
 ### Stage by stage
 
@@ -98,10 +99,10 @@ The fitted cubics at typ (run `run_typ2`, channel I) and slow_hot (run `run_slow
 
 | Stage | Reading | typ | slow_hot |
 |---|---|---|---|
-| LNA and switch (pin to Gm input) | Product at 2.425 GHz | 105 1/V^2 at 22 degrees | SH_RF |
-| Gm stage and quad (Gm input to gate) | Compression, -45 to -35 dBm | -14.0 1/V^2 | SH_MIX |
-| Baseband stage (gate to output) | Compression, -45 to -35 dBm | -1.04 1/V^2 | SH_BB |
-| Sum at the pin | `rf_third_order` | -474 1/V^2 | SH_PIN |
+| LNA and switch (pin to Gm input) | Product at 2.425 GHz | 105 1/V^2 at 29 degrees | 125 1/V^2 at 49 degrees |
+| Gm stage and quad (Gm input to gate) | Compression, -45 to -35 dBm | -14.0 1/V^2 | -24.8 1/V^2 |
+| Baseband stage (gate to output) | Compression, -45 to -35 dBm | -1.04 1/V^2 | -1.11 1/V^2 |
+| Sum at the pin | `rf_third_order` | -474 1/V^2 | -897 1/V^2 |
 
 Channel Q reads -10.1 1/V^2 for the Gm stage and quad at typ, and -303 1/V^2 at the pin. The compressions behind these figures are small (-0.12 and -0.08 dB for the Gm stage and quad at typ), and the channels differ by more than the drawn cell explains, so some of the difference is the window-to-window drift of the transient. A large tone of -30 dBm reads the compression 3.4 times larger and the channels closer (-12.9 and -11.3 1/V^2, run `run_typ1`), but the intercept then came out 0.40 dB above the transistors at typ and 0.73 dB at slow_hot (run `run_slow_hot1`), because the Gm stage and quad's effective cubic falls with drive (-12.9 at -30 dBm against -14.0 1/V^2 at -35 dBm for channel I), so a fit at -30 dBm underrates the products of a two-tone at -40 dBm, whose envelope peaks at -34 dBm.
 
@@ -109,12 +110,12 @@ A 1.6 us version of the running transient with the LNA gate saved (typ, large to
 
 ### What the model leaves out
 
-The LNA's gate-bias shift also moves with the envelope of a two-tone, and at a spacing of 200 kHz its time constant lets about half of it through with a phase lead near 60 degrees. The model has no memory of that kind, and the LNA's cubic it carries is read 50 ns after the step, where the shift still adds to it. The model's other parts are memoryless cubics fitted near -35 dBm, so it misses any change of the products with drive, such as the rise of the transistors' intercept from -40 to -35 dBm at slow_hot.
+The LNA's gate-bias shift also moves with the envelope of a two-tone, and at a spacing of 200 kHz its time constant lets about half of it through with a phase lead near 60 degrees. The model has no memory of that kind, and the LNA's cubic it carries is read 50 to 250 ns after the step, where the shift still adds to it. The model's other parts are memoryless cubics fitted near -35 dBm, so it misses any change of the products with drive, such as the rise of the transistors' intercept from -40 to -35 dBm at slow_hot.
 
 ## Planted fault
 
 `tests/faults/lna_replica_width.patch` enters the LNA's replica diode as 35 um instead of 3.5 um, a decimal slip. The input device then mirrors 11 to 1 instead of 110 to 1, and the LNA runs at a tenth of its current. The fit reads the LNA's gain from its own runs, so the model moves with the circuit. At typ, with the patch applied to a copy and the netlists rebuilt (run `fmodel`, `signoff sim signoff/karif.toml model --corner typ`, made with the earlier fit that took the RF gain from the frozen .ac), the model's conversion gain read 6.05 dB against 30.63 dB without the slip, the transistors' 6.01 dB, and `gain_error_db` 0.04 dB. The model's own comparison is blind to a slip that the fit reads. In CI this fault is caught by the short `s11` row, which reads -7.24 to -3.44 dB at the four corners with the patch (run `fs11`) against the -10 dB limit. With the patch, the noise figure is 20.2 to 31.1 dB at slow_hot, slow_cold and fast_cold (runs `fnf` and `fnf2`). At typ the whole-front-end operating point of rx_nf fails, so the noise-figure row would error there rather than fail, and it is not the row the fault names.
 
-The fault before it wired channel Q in `karif_rx` to the bias line of channel I, as a copied instance line would. The fit did not read that slip, and it was caught by `model_gain`: gain_error_db was 5.98 dB at typ (run `fault_typ`), and 5.49 to 6.77 dB at the other corners in `.ci/run` at commit 257c37c. A fault aimed at `model_gain` reruns the whole model bench, with its 1.5 us transistor transient, at all four corners. signoff runs the three faults side by side with a share of the cores each, so that fault alone took 990 s of CI (doc/failures/ci-time.md). It was dropped from the fault list for that reason. Its patch is in the history up to commit 8609901. The running transient now fits each channel on its own, so the same slip would reach the model's channel Q and `model_gain` would likely pass. That patch was not rerun.
+The fault before it wired channel Q in `karif_rx` to the bias line of channel I, as a copied instance line would. The fit did not read that slip, and it was caught by `model_gain`: gain_error_db was 5.98 dB at typ (run `fault_typ`), and 5.49 to 6.77 dB at the other corners in `.ci/run` at commit 257c37c. A fault aimed at `model_gain` reruns the whole model bench, with its 1.5 us transistor transient, at all four corners. signoff runs the three faults side by side with a share of the cores each, so that fault alone took 990 s of CI (failure note "CI over its 30-minute aim"). It was dropped from the fault list for that reason. Its patch is in the history up to commit 8609901. The running transient now fits each channel on its own, so the same slip would reach the model's channel Q and `model_gain` would likely pass. That patch was not rerun.
 
 Two slips in the LNA load were tried first and dropped. A load 13 um long instead of 6.5 um raised the gain by only 2.3 dB, because the loss of Ld sets most of the tank's resistance, and the model's intercept at typ fell to -19.09 dBm, inside the row. A width of 5 um instead of 10 um made the whole-front-end operating point fail, so the row would have failed by a crash.
