@@ -43,7 +43,7 @@ Every parameter comes from block runs at the corner being judged, simulated by t
 
 A stage y = g (x + c x^3) driven by tones of amplitude A_k passes tone k with gain g (1 + 3/4 c D_k), where D_k = A_k^2 + 2 times the sum of the other tones' A_j^2. The same stage gives two equal tones of amplitude A a product at 2 f1 - f2 of 3/4 c A^3 over a fundamental of A. So the compression of one tone between two drives gives c, and c gives the intercept, sqrt(4 / (3 |c|)) at the stage input. The fit takes c complex from the tone's gain in both windows (`compression_cubic`), and the model keeps its magnitude with the sign of its real part.
 
-The Gm stage and quad (Gm input to gate) and the baseband stage (gate to output) are fitted this way. The LNA is not. The large tone lifts the mean voltage of the LNA gate, which floats on the series DC cap and the input-device capacitance, by about 12 mV at typ. That shift relaxes through the bias resistor with a time constant of about 0.43 us and meanwhile raises the LNA's gain, by 0.40 dB in the large window at typ. The gain is as large for the small 25 MHz tone as for the large one, where a cubic would give twice as much, so it is a bias shift and not a third-order term. The LNA's cubic is instead read from its product at 2.425 GHz (2 f1 - f2, tones 20 MHz apart) at the Gm input, c = 4/3 P / (g A1^2 conj(A2)) (`intermodulation_cubic`).
+The Gm stage and quad (Gm input to gate) and the baseband stage (gate to output) are fitted this way. The LNA is not. The large tone lifts the mean voltage of the LNA gate, which sits between the switch's series DC cap and the input device and reaches its bias only through the LNA's bias resistor. At typ a -30 dBm tone lifts it by about 12 mV (run `running_long_typ`). The shift relaxes with a time constant of about 0.43 us and meanwhile raises the LNA's gain, by 0.40 dB in the large window at -30 dBm (run `run_typ1`) and 0.19 dB at -35 dBm (run `run_typ2`). The small 25 MHz tone gains as much as the large one (0.45 against 0.40 dB in `run_typ1`), where a cubic would give it twice as much, so this is a bias shift and not a third-order term. The LNA's cubic is instead read from its product at 2.425 GHz (2 f1 - f2, tones 20 MHz apart) at the Gm input, c = 4/3 P / (g A1^2 conj(A2)) (`intermodulation_cubic`).
 
 The two cubics ahead of the pole are folded into one at the pin, c_rf + c_mixer |g_rf|^2, summed as complex numbers. At typ the LNA's is +105 1/V^2 at 29 degrees (it expands), and the Gm stage and quad's is -14.0 1/V^2 at the Gm input, about -560 at the pin, so the Gm stage and quad set most of the products and the LNA takes back about a sixth.
 
@@ -67,16 +67,16 @@ The comparison transient starts first and runs beside the block runs, the fit an
 
 Runs of `signoff sim signoff/karif.toml model --corner CORNER -j 2` with the channel from its extraction and the other blocks from their schematics. Model figures come from the model, transistor gains from the bench's own comparison transient (extracted channel).
 
-| Corner | Run | Model gain (model) | Transistor gain (extracted channel) | gain_error_db | Model IIP3 at -40 / -35 dBm (model) | iip3_cubic_dbm (model) | IM3 slope | CPU |
-|---|---|---|---|---|---|---|---|---|
-| typ | `run_typ2` | 30.24 dB | 30.24 dB | 0.02 dB | -17.41 / -17.40 dBm | -17.43 dBm | 2.94 | 12.0 min |
-| slow_hot | `run_slow_hot2` | 28.07 dB | 28.07 dB | 0.06 dB | -19.82 / -19.93 dBm | -19.77 dBm | 2.93 | 13.3 min |
-| slow_cold | `run_slow_cold2` | 29.90 dB | 29.89 dB | 0.04 dB | -18.03 / -18.06 dBm | -18.04 dBm | 2.94 | 12.7 min |
-FAST_COLD_ROW
+| Corner | Run | Model gain (model) | Transistor gain (extracted channel) | gain_error_db | gain_error_db before (run) | Model IIP3 at -40 / -35 dBm (model) | iip3_cubic_dbm (model) | IM3 slope | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | `run_typ2` | 30.24 dB | 30.24 dB | 0.02 dB | 0.40 dB (`base_typ`) | -17.41 / -17.40 dBm | -17.43 dBm | 2.94 | 12.0 min |
+| slow_hot | `run_slow_hot2` | 28.07 dB | 28.07 dB | 0.06 dB | 0.53 dB (`slow_hot1`) | -19.82 / -19.93 dBm | -19.77 dBm | 2.93 | 13.3 min |
+| slow_cold | `run_slow_cold2` | 29.90 dB | 29.89 dB | 0.04 dB | 0.45 dB (`.ci/run` at 257c37c) | -18.03 / -18.06 dBm | -18.04 dBm | 2.94 | 12.7 min |
+| fast_cold | `run_fast_cold2` | 31.20 dB | 31.20 dB | 0.01 dB | 0.32 dB (`fast_cold1`) | -16.77 / -16.77 dBm | -16.81 dBm | 2.95 | 14.0 min |
 
-The model gain is the worse channel's. The fitted RF gain reads 16.07 dB at typ against 16.05 dB in the comparison transient, where the frozen .ac gives 16.58 dB. The running RF gain is 0.94 times the frozen one at every corner run. The comparison transient at reltol 1e-3 reads about 0.13 dB below one at 1e-4, so the agreement within 0.03 dB is partly that of two transients at the same tolerance. The model's intercept from its own two-tone agrees with `iip3_cubic_dbm` within 0.03 dB at typ. At slow_hot it agrees within 0.05 dB at -40 dBm and reads 0.16 dB lower at -35 dBm, where the IM3 slope of 2.93 shows that the products are no longer purely third-order. The pin cubic's products pass through the gate cubic as well, which adds fifth-order terms that the relation leaves out.
+The model gain is the worse channel's. The fitted RF gain reads 16.07 dB at typ against 16.05 dB in the comparison transient, where the frozen .ac gives 16.58 dB. The running RF gain is 0.935 to 0.946 times the frozen one at the four corners. The comparison transient at reltol 1e-3 reads about 0.13 dB below one at 1e-4, so the agreement within 0.03 dB is partly that of two transients at the same tolerance. The model's intercept from its own two-tone agrees with `iip3_cubic_dbm` within 0.03 dB at typ and slow_cold and 0.04 dB at fast_cold. At slow_hot it agrees within 0.05 dB at -40 dBm and reads 0.16 dB lower at -35 dBm, where the IM3 slope of 2.93 shows that the products are no longer purely third-order. The pin cubic's products pass through the gate cubic as well, which adds fifth-order terms that the relation leaves out.
 
-The CPU column is the whole bench on a loaded machine. Of the 12.0 minutes at typ, the running transient took 3.4, the frozen .ac runs 0.4, the model runs 0.7 and the comparison transient the rest. The same bench before this fit took 9.9 minutes on the same machine (run `base_typ`) and 9.3 minutes in an earlier, quieter run (`typ2`).
+The CPU column is the whole bench on a machine shared with other simulations, so it is above the roughly 10 minutes of one rx_tran. Of the 12.0 minutes at typ, the running transient took 3.4, the frozen .ac runs 0.4, the model runs 0.7 and the comparison transient the rest. The same bench before this fit took 9.9 minutes on the same machine (run `base_typ`) and 9.3 minutes in an earlier, quieter run (`typ2`).
 
 ### Intercept against the transistors
 
@@ -89,9 +89,9 @@ The transistor intercepts come from the two-tone of the whole front end (`make t
 | slow_hot | -40 dBm | -19.99 dBm | -16.50 dBm, worse level (`slow_hot1`) | -19.82 dBm (`run_slow_hot2`) |
 | slow_hot | -35 dBm | -19.51 dBm | | -19.93 dBm (`run_slow_hot2`) |
 | slow_cold | worse level | -18.3 dBm | -16.98 dBm (`.ci/run` at 257c37c) | -18.06 dBm (`run_slow_cold2`) |
-FAST_COLD_IIP3
+| fast_cold | worse level | -17.3 dBm | -16.73 dBm (`fast_cold1`) | -16.77 dBm (`run_fast_cold2`) |
 
-The model before had only the frozen Gm stage and baseband stage terms. The `iip3` row takes the model's worse level. At slow_hot that is now -19.93 dBm against the row's -20 dBm, a margin of 0.07 dB, where the transistors read -19.99 dBm at -40 dBm per tone.
+The model is now within 0.25 dB of the transistors at typ, slow_cold and slow_hot at -40 dBm, and 0.42 dB below them at slow_hot at -35 dBm, where the transistors' intercept rises with drive. At fast_cold it barely moved and stays 0.5 dB optimistic, which the stage readings do not explain yet. The model before had only the frozen Gm stage and baseband stage terms. The `iip3` row takes the model's worse level. At slow_hot that is now -19.93 dBm against the row's -20 dBm, a margin of 0.07 dB, where the transistors read -19.99 dBm at -40 dBm per tone.
 
 ### Stage by stage
 
