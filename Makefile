@@ -77,14 +77,33 @@ JOBS ?= 3
 CROSSINGS := slow_cold,fast_low_hot,slow_bcs_cold,slow_bcs_hot,fast_wcs_cold,fast_wcs_hot
 CROSSING_BENCHES := rx_s11 lo_startup lo_loop notch vcm_loop bias_startup rx_nf rx_tran
 
-.PHONY: twotone crossings irr_samples controller-lo
+.PHONY: twotone twotone-split crossings irr_samples controller-lo
 
-# two tones at -40 and -35 dBm each, and one tone at -35 dBm for the floor, all three at once
+# two tones at -40 and -35 dBm each at every corner, then one tone at -35 dBm at slow_hot for the floor
+# The single run waits for the pairs, so no more than two transients run at once.
+TWOTONE_CORNERS := typ,slow_hot,slow_cold,fast_cold
 twotone: netlists extract
-	signoff sim benches/twotone.toml twotone --corner typ --at tone_dbm=-40,-35 -j 2 --out $(OUT)/twotone_pair & pair=$$!; \
-	signoff sim benches/twotone.toml twotone --corner typ --at tone_dbm=-35 --at tones=1 -j 1 --out $(OUT)/twotone_single & single=$$!; \
-	wait $$pair; pair_status=$$?; wait $$single; test $$pair_status = 0 -a $$? = 0
+	signoff sim benches/twotone.toml twotone --corner $(TWOTONE_CORNERS) --at tone_dbm=-40,-35 -j 2 --out $(OUT)/twotone_pair; \
+	pair_status=$$?; \
+	signoff sim benches/twotone.toml twotone --corner slow_hot --at tone_dbm=-35 --at tones=1 -j 1 --out $(OUT)/twotone_single; \
+	test $$pair_status = 0 -a $$? = 0
 	python3 -m benches.twotone_summary $(OUT)/twotone_pair $(OUT)/twotone_single
+
+# The front end split at the Gm gates, at typ and slow_hot. The channel's source resistance and
+# inductance stand for the LNA tank with channel Q across it (twotone_source against
+# twotone_channel_input), and its EMF puts the whole front end's Gm-input tone on its gates.
+SPLIT_TYP := --at source_r=93.91 --at source_l=2.192n
+SPLIT_SLOW_HOT := --at source_r=98.39 --at source_l=2.596n
+twotone-split: netlists extract
+	signoff sim benches/twotone_split.toml twotone_gate twotone_source twotone_channel_input --corner typ,slow_hot -j 2 --out $(OUT)/split_gate
+	signoff sim benches/twotone_split.toml twotone_op --corner typ,slow_hot --schematic -j 2 --out $(OUT)/split_op
+	signoff sim benches/twotone_split.toml twotone_channel --corner typ $(SPLIT_TYP) --at source_dbv=-31.7,-26.7 -j 2 --out $(OUT)/split_channel_typ
+	signoff sim benches/twotone_split.toml twotone_channel --corner slow_hot $(SPLIT_SLOW_HOT) --at source_dbv=-32.5,-27.5 -j 2 --out $(OUT)/split_channel_slow_hot
+	signoff sim benches/twotone_split.toml twotone_channel --corner slow_hot $(SPLIT_SLOW_HOT) --at source_dbv=-27.5 --at tones=1 -j 1 --out $(OUT)/split_channel_single
+	signoff sim benches/twotone_split.toml twotone_frozen --corner typ,slow_hot --at tone_dbm=-40,-35 -j 2 --out $(OUT)/split_frozen
+	signoff sim benches/twotone_split.toml twotone_swing --corner typ,slow_hot $(SPLIT_SLOW_HOT) --at source_dbv=-27.5 -j 2 --out $(OUT)/split_swing
+	python3 -m benches.twotone_split_summary --gate $(OUT)/split_gate \
+	  --channel $(OUT)/split_channel_typ $(OUT)/split_channel_slow_hot $(OUT)/split_channel_single --frozen $(OUT)/split_frozen
 
 # Samples are left out here, so the notch and the image rejection run without mismatch.
 # Rows set for typ alone (power) are judged at every crossing too and can miss, so the

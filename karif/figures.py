@@ -110,6 +110,150 @@ def twotone(table):
     return figures
 
 
+TWOTONE_GATE_WINDOW = (0.5e-6, 1.5e-6)
+TWOTONE_IM3_RF_HZ = {"im3_low": LO_HZ + 0.8e6, "im3_high": LO_HZ + 1.4e6}
+
+
+def twotone_gate(table):
+    """RF tone at the LNA output and at each channel's Gm input for one tone at the pin.
+
+    The transfer from pin power to gate amplitude (dBV less dBm) is what refers a
+    channel run back to the pin.
+    """
+    time = table["time"]
+    start, stop = TWOTONE_GATE_WINDOW
+    pin = abs(tone.phasor(time, table["v(rf_in)"], RF_HZ, start, stop))
+    if pin == 0:
+        raise MeasurementError("no RF tone at the pin")
+    input_dbm = intermod.power_dbm(pin)
+    figures = {"input_dbm": input_dbm}
+    for name in ("lna_out", "gm_i", "gm_q"):
+        figures[f"{name}_dbv"] = db(tone.phasor(time, table[name], RF_HZ, start, stop))
+    figures["gate_transfer_i_db"] = figures["gm_i_dbv"] - input_dbm
+    figures["gate_transfer_q_db"] = figures["gm_q_dbv"] - input_dbm
+    return figures
+
+
+def twotone_channel(table):
+    """Baseband IM3 of the channel alone, with its intercept as a peak tone amplitude at the Gm input.
+
+    iip3_gate_dbv is the gate level of each tone plus half the fundamental-to-IM3
+    ratio in dB, the worse of the two products.
+    """
+    time = table["time"]
+    start, stop = TWOTONE_WINDOW
+    check_common_mode(time, {"i": (table["gate_p"], table["gate_n"])}, table["vcm"], start, stop)
+    check_differential_dc(time, table["gate_p"] - table["gate_n"], TWOTONE_BASEBAND_HZ["low"], start, stop)
+
+    gate = intermod.amplitudes(time, table["gm"], TWOTONE_RF_HZ, start, stop)
+    if gate["low"] == 0:
+        raise MeasurementError("no RF tone at the Gm input")
+    two_tones = gate["high"] > 0.1 * gate["low"]
+    if two_tones and abs(gate["high"] / gate["low"] - 1) > 0.05:
+        raise MeasurementError(f"the two tones differ by {db(gate['high'] / gate['low']):+.2f} dB at the Gm input")
+
+    level = intermod.amplitudes(time, table["bb"], TWOTONE_BASEBAND_HZ, start, stop)
+    figures = {
+        "gate_dbv": db(gate["low"]),
+        "fundamental_dbv": db(level["low"]),
+        "im3_low_dbv": db(level["im3_low"]),
+        "im3_high_dbv": db(level["im3_high"]),
+    }
+    if not two_tones:
+        figures["floor_below_fundamental_db"] = figures["fundamental_dbv"] - max(figures["im3_low_dbv"], figures["im3_high_dbv"])
+        return figures
+    figures["iip3_gate_dbv"] = min(
+        db(gate["low"]) + db(level["low"] / level["im3_low"]) / 2,
+        db(gate["high"]) + db(level["high"] / level["im3_high"]) / 2,
+    )
+    return figures
+
+
+def twotone_frozen(table):
+    """RF IM3 of the input switch and LNA, at the LNA output and at each Gm input, quads frozen.
+
+    Intercepts are referred to the pin level of each tone, the worse of the two products.
+    """
+    time = table["time"]
+    start, stop = TWOTONE_WINDOW
+    pin = intermod.amplitudes(time, table["v(rf_in)"], TWOTONE_RF_HZ, start, stop)
+    if pin["low"] == 0:
+        raise MeasurementError("no RF tone at the pin")
+    two_tones = pin["high"] > 0.1 * pin["low"]
+    if two_tones and abs(pin["high"] / pin["low"] - 1) > 0.05:
+        raise MeasurementError(f"the two tones differ by {db(pin['high'] / pin['low']):+.2f} dB at the pin")
+    figures = {"input_dbm": intermod.power_dbm(pin["low"])}
+
+    frequencies = TWOTONE_RF_HZ | TWOTONE_IM3_RF_HZ
+    for name in ("lna_out", "gm_i", "gm_q"):
+        level = intermod.amplitudes(time, table[name], frequencies, start, stop)
+        figures[f"{name}_fundamental_dbv"] = db(level["low"])
+        figures[f"{name}_im3_low_dbv"] = db(level["im3_low"])
+        figures[f"{name}_im3_high_dbv"] = db(level["im3_high"])
+        if two_tones:
+            figures[f"{name}_iip3_dbm"] = min(
+                intermod.iip3_dbm(intermod.power_dbm(pin["low"]), level["low"], level["im3_low"]),
+                intermod.iip3_dbm(intermod.power_dbm(pin["high"]), level["high"], level["im3_high"]),
+            )
+        else:
+            figures[f"{name}_floor_below_fundamental_db"] = db(level["low"]) - max(db(level["im3_low"]), db(level["im3_high"]))
+    return figures
+
+
+def low_percentile(time, value, share, step=1e-12):
+    """The level that value lies below for the given share of the time, on a uniform grid."""
+    if not 0 < share < 1:
+        raise MeasurementError(f"share {share} lies outside 0 to 1")
+    if time[-1] - time[0] < 100 * step:
+        raise MeasurementError("too short a record for a time share")
+    grid = np.arange(time[0], time[-1], step)
+    return float(np.quantile(np.interp(grid, time, value), share))
+
+
+def twotone_swing(table):
+    """Headroom of the Gm pair and its tails, and the mixer and baseband output swings, in mV."""
+    time = table["time"]
+    gm = [table["gm_vds_p"], table["gm_vds_n"]]
+    tails = [table["tail_vds_p"], table["tail_vds_n"]]
+    mixer = [table["mixer_p"], table["mixer_n"]]
+    outputs = [table["bb_p"], table["bb_n"]]
+    return {
+        "gm_vds_min_mv": 1e3 * min(float(np.min(side)) for side in gm),
+        "gm_vds_p5_mv": 1e3 * min(low_percentile(time, side, 0.05) for side in gm),
+        "gm_vds_median_mv": 1e3 * min(low_percentile(time, side, 0.5) for side in gm),
+        "tail_vds_min_mv": 1e3 * min(float(np.min(side)) for side in tails),
+        "mixer_out_min_mv": 1e3 * min(float(np.min(side)) for side in mixer),
+        "bb_out_min_mv": 1e3 * min(float(np.min(side)) for side in outputs),
+        "bb_out_max_mv": 1e3 * max(float(np.max(side)) for side in outputs),
+        "bb_swing_mv": 1e3 * float(np.max(np.abs(outputs[0] - outputs[1]))),
+        "lo_high_mv": 1e3 * float(np.max(table["lo_p"])),
+        "lo_low_mv": 1e3 * float(np.min(table["lo_p"])),
+    }
+
+
+def impedance_at(tables, column, frequency=RF_HZ):
+    """Mean over the frozen LO states of the impedance a unit ac current reads at one frequency."""
+    values = []
+    for table in tables:
+        index = np.flatnonzero(np.isclose(table["frequency"], frequency, rtol=1e-9))
+        if index.size != 1:
+            raise MeasurementError(f"{table.path}: no single point at {frequency:g} Hz")
+        values.append(complex(table[column][index[0]]))
+    if not values:
+        raise MeasurementError("no ac table given")
+    return sum(values) / len(values)
+
+
+def twotone_source(state1, state2):
+    impedance = impedance_at((state1, state2), "lna_out")
+    return {"lna_out_r_ohm": impedance.real, "lna_out_x_ohm": impedance.imag}
+
+
+def twotone_channel_input(state1, state2):
+    impedance = impedance_at((state1, state2), "rf")
+    return {"channel_r_ohm": impedance.real, "channel_x_ohm": impedance.imag}
+
+
 def rx_s11(tables):
     worst = []
     for table in tables:

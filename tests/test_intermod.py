@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -121,3 +122,145 @@ def test_twotone_refuses_a_stored_tone(tmp_path):
 def test_twotone_refuses_unequal_tones(tmp_path):
     with pytest.raises(MeasurementError, match="differ"):
         figures.twotone(twotone_table(tmp_path / "t.txt", high_pin=2e-3))
+
+
+def corner_runs(corner, iip3_low, iip3_high, im3_step_db=15.0):
+    """Two levels 5 dB apart whose products rise im3_step_db, and intercepts as given."""
+    low = {"input_dbm": -39.7, "fundamental_dbv": -20.0, "im3_low_dbv": -64.0, "im3_high_dbv": -64.5, "iip3_dbm": iip3_low}
+    high = {"input_dbm": -34.7, "fundamental_dbv": -15.0, "im3_low_dbv": -64.0 + im3_step_db, "im3_high_dbv": -64.5 + 15.0, "iip3_dbm": iip3_high}
+    return [(corner, low), (corner, high)]
+
+
+SLOW_HOT_SINGLE = ("slow_hot", {"input_dbm": -34.7, "fundamental_dbv": -15.0, "im3_low_dbv": -100.0, "im3_high_dbv": -104.0, "floor_below_fundamental_db": 85.0})
+
+
+def test_cascade_adds_intercepts_in_power():
+    assert intermod.cascade_dbm(-17.0) == pytest.approx(-17.0)
+    assert intermod.cascade_dbm(-17.0, -17.0) == pytest.approx(-17.0 - 10 * math.log10(2))
+    # a stage 10 dB better costs the other 0.41 dB
+    assert intermod.cascade_dbm(-20.0, -10.0) == pytest.approx(-20.0 - 10 * math.log10(1.1))
+    assert intermod.cascade_dbm(-10.0, -20.0) == pytest.approx(-20.0 - 10 * math.log10(1.1))
+    with pytest.raises(MeasurementError):
+        intermod.cascade_dbm()
+
+
+def test_source_impedance_splits_off_the_load():
+    source, load = complex(150, 40), complex(20, -300)
+    total = 1 / (1 / source + 1 / load)
+    assert intermod.source_impedance(total, load) == pytest.approx(source)
+    with pytest.raises(MeasurementError):
+        intermod.source_impedance(load, load)
+    with pytest.raises(MeasurementError):
+        intermod.source_impedance(0, load)
+
+
+def test_corner_of_a_run_folder():
+    corners = ("typ", "slow_hot", "slow_cold", "fast_cold")
+    assert intermod.corner_of("slow_hot_tone_dbm_-40.0", corners) == "slow_hot"
+    assert intermod.corner_of("slow_cold_tone_dbm_-35.0_tones_1.0", corners) == "slow_cold"
+    assert intermod.corner_of("typ", corners) == "typ"
+    for folder in ("slow_tone_dbm_-40.0", "typical_tone_dbm_-40.0", ""):
+        with pytest.raises(MeasurementError, match="corner"):
+            intermod.corner_of(folder, corners)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_corner_summary_names_each_corner_and_the_worst(order):
+    runs = corner_runs("typ", -17.55, -17.61) + corner_runs("slow_hot", -19.99, -19.51) + [SLOW_HOT_SINGLE]
+    worst_corner, result = intermod.corner_summary(runs[::order])
+    assert worst_corner == "slow_hot"
+    assert result["worst_iip3_dbm"] == pytest.approx(-19.99)
+    assert result["typ_iip3_low_level_dbm"] == pytest.approx(-17.55)
+    assert result["typ_iip3_high_level_dbm"] == pytest.approx(-17.61)
+    assert result["slow_hot_iip3_low_level_dbm"] == pytest.approx(-19.99)
+    assert result["slow_hot_iip3_high_level_dbm"] == pytest.approx(-19.51)
+    assert result["typ_im3_low_slope"] == pytest.approx(3.0)
+    assert result["slow_hot_floor_below_im3_db"] == pytest.approx(-49.5 - -100.0)
+    assert "typ_floor_below_im3_db" not in result
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_corner_summary_worst_at_the_higher_level_and_the_farthest_slope(order):
+    # fast_cold is worse at its higher level only, and its low product rises 2.6 dB a dB
+    runs = corner_runs("typ", -17.5, -17.6) + corner_runs("fast_cold", -17.4, -18.2, im3_step_db=13.0) + [("typ", SLOW_HOT_SINGLE[1])]
+    worst_corner, result = intermod.corner_summary(runs[::order])
+    assert worst_corner == "fast_cold"
+    assert result["worst_iip3_dbm"] == pytest.approx(-18.2)
+    assert result["fast_cold_im3_low_slope"] == pytest.approx(2.6)
+    assert result["im3_slope_farthest_from_3"] == pytest.approx(2.6)
+
+
+def test_corner_summary_refuses_a_missing_level_or_floor():
+    with pytest.raises(MeasurementError, match="two levels"):
+        intermod.corner_summary(corner_runs("typ", -17.5, -17.6) + corner_runs("slow_hot", -20.0, -19.5)[:1] + [SLOW_HOT_SINGLE])
+    with pytest.raises(MeasurementError, match="one-tone"):
+        intermod.corner_summary(corner_runs("typ", -17.5, -17.6) + corner_runs("slow_hot", -20.0, -19.5))
+    with pytest.raises(MeasurementError, match="one-tone"):
+        intermod.corner_summary(corner_runs("slow_hot", -20.0, -19.5) + [SLOW_HOT_SINGLE, SLOW_HOT_SINGLE])
+    with pytest.raises(MeasurementError, match="no twotone"):
+        intermod.corner_summary([])
+
+
+def channel_run(gate_dbv, im3_dbv, iip3_gate_dbv):
+    return {"gate_dbv": gate_dbv, "fundamental_dbv": -20.0, "im3_low_dbv": im3_dbv, "im3_high_dbv": im3_dbv - 0.5, "iip3_gate_dbv": iip3_gate_dbv}
+
+
+def frozen_run(input_dbm, im3_dbv, iip3_dbm):
+    return {"input_dbm": input_dbm, "gm_i_im3_low_dbv": im3_dbv, "gm_i_im3_high_dbv": im3_dbv, "gm_i_iip3_dbm": iip3_dbm, "lna_out_iip3_dbm": iip3_dbm + 1.0}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stage_split_refers_the_channel_to_the_pin_and_cascades(order):
+    # 16 dB from pin dBm to gate dBV: a gate intercept of -1 dBV is -17 dBm at the pin
+    channel = [channel_run(-44.0, -90.0, -1.0), channel_run(-39.0, -75.0, -1.5), {"gate_dbv": -39.0, "im3_low_dbv": -130.0, "im3_high_dbv": -128.0, "floor_below_fundamental_db": 100.0}]
+    frozen = [frozen_run(-39.7, -100.0, -10.0), frozen_run(-34.7, -85.0, -10.2)]
+    result = intermod.stage_split(16.0, channel[::order], frozen[::order])
+    assert result["channel_iip3_low_dbm"] == pytest.approx(-17.0)
+    assert result["channel_iip3_high_dbm"] == pytest.approx(-17.5)
+    assert result["channel_input_low_dbm"] == pytest.approx(-60.0)
+    assert result["lna_iip3_high_dbm"] == pytest.approx(-10.2)
+    assert result["cascade_iip3_low_dbm"] == pytest.approx(-10 * math.log10(10 ** 1.7 + 10 ** 1.0))
+    assert result["channel_im3_low_slope"] == pytest.approx(3.0)
+    assert result["lna_im3_high_slope"] == pytest.approx(3.0)
+    assert result["channel_floor_below_im3_db"] == pytest.approx(-75.5 - -128.0)
+
+
+def test_stage_split_needs_both_levels_of_each_stage():
+    channel = [channel_run(-44.0, -90.0, -1.0), channel_run(-39.0, -75.0, -1.5)]
+    frozen = [frozen_run(-39.7, -100.0, -10.0), frozen_run(-34.7, -85.0, -10.2)]
+    with pytest.raises(MeasurementError, match="channel"):
+        intermod.stage_split(16.0, channel[:1], frozen)
+    with pytest.raises(MeasurementError, match="LNA"):
+        intermod.stage_split(16.0, channel, frozen[:1])
+
+
+def write_post_log(folder, figures):
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+
+
+def test_summary_script_over_run_folders_of_every_corner(tmp_path):
+    import subprocess
+    import sys
+
+    intercepts = {"typ": (-17.55, -17.61), "slow_hot": (-19.99, -19.51), "slow_cold": (-18.3, -18.2), "fast_cold": (-17.3, -17.4)}
+    for corner, (low, high) in intercepts.items():
+        for level, (_, figures) in zip(("-40.0", "-35.0"), corner_runs(corner, low, high)):
+            write_post_log(tmp_path / "pair" / "spec" / "twotone" / f"{corner}_tone_dbm_{level}", figures)
+    write_post_log(tmp_path / "single" / "spec" / "twotone" / "slow_hot_tone_dbm_-35.0_tones_1.0", SLOW_HOT_SINGLE[1])
+
+    done = subprocess.run([sys.executable, "-m", "benches.twotone_summary", str(tmp_path / "pair"), str(tmp_path / "single")],
+                          capture_output=True, text=True, cwd=Path(__file__).resolve().parent.parent)
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert "worst_iip3_dbm = -19.99" in lines
+    assert "fast_cold_iip3_high_level_dbm = -17.4" in lines
+    assert "slow_cold_im3_low_slope = 3" in lines
+    assert "slow_hot_floor_below_im3_db = 50.5" in lines
+    assert lines[-1] == "worst corner: slow_hot"
+
+    (tmp_path / "single" / "spec" / "twotone" / "slow_hot_tone_dbm_-35.0_tones_1.0" / "post.log").write_text("garbled\n")
+    done = subprocess.run([sys.executable, "-m", "benches.twotone_summary", str(tmp_path / "pair"), str(tmp_path / "single")],
+                          capture_output=True, text=True, cwd=Path(__file__).resolve().parent.parent)
+    assert done.returncode == 1
+    assert "no figures" in done.stderr

@@ -1,0 +1,3 @@
+from karif.figures import main, twotone_channel
+
+main(twotone_channel, "twotone_channel.txt")

@@ -1,0 +1,3 @@
+from karif.figures import main, twotone_frozen
+
+main(twotone_frozen, "twotone_frozen.txt")

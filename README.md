@@ -53,7 +53,7 @@ The figures below come from `.ci/run` on a clean clone of main (commit e29d7d4, 
 
 The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and fast_cold (ff, 1.32 V, -20 C), with the resistor and capacitor corners that match. The input switch adds 0.074 to the noise factor at typ and 0.118 at slow_hot (bench rx_nf, figure `switch_noise_factor`).
 
-The model (`model/karif_rx.va`, `doc/model.md`) takes every parameter from block runs at the same corner and reads 0.32 to 0.53 dB above the transistors' conversion gain. Its IIP3 of -16.65 dBm at typ is about 1 dB above the -17.55 dBm of the transistor two-tone run (`make twotone`), because it carries no third-order term of the LNA or of the switching quad. rx_psrr takes the conversion gain as 2/pi times the LNA's RF gain and the frozen channel gain. The model bench's transient at typ read the RF gain to the Gm input 0.53 dB lower with the quads running than the frozen .ac, so the rejection figures may be optimistic by about that much.
+The model (`model/karif_rx.va`, `doc/model.md`) takes every parameter from block runs at the same corner and reads 0.32 to 0.53 dB above the transistors' conversion gain. Its IIP3 of -16.65 dBm at typ is about 1 dB above the -17.55 dBm of the transistor two-tone run (`make twotone`), because it carries no third-order term of the LNA (0.3 dB at typ) and fits the Gm and baseband stages with the quad frozen (0.5 dB). The two-tone split in `doc/twotone.md` shows that the channel sets the intercept at typ and at slow_hot, where the Gm pair runs at the edge of triode. rx_psrr takes the conversion gain as 2/pi times the LNA's RF gain and the frozen channel gain. The model bench's transient at typ read the RF gain to the Gm input 0.53 dB lower with the quads running than the frozen .ac, so the rejection figures may be optimistic by about that much.
 
 The drawn channel is 709.6 by 127.0 um (90,169 um2) with 2,189 fF of extracted wiring. It has zero errors in the kit's KLayout DRC deck and matches its schematic in LVS. Its frozen gain from the Gm gates to the baseband pins reads 19.34, 18.67 and 19.81 dB on the extraction at typ, slow_hot and fast_cold (`signoff/channel.toml`). The floorplan and matching are described in `doc/channel_layout.md`.
 
@@ -85,7 +85,8 @@ Runs too long for CI are make targets, each with its own configuration beside th
 
 | Target | What it runs | Record |
 |---|---|---|
-| `make twotone` | Whole-front-end transient at typ, tones 1.0 and 1.2 MHz above the LO at -40 and -35 dBm each, and one tone at -35 dBm for the floor, 5 us window | `doc/twotone.md` |
+| `make twotone` | Whole-front-end transient at typ, slow_hot, slow_cold and fast_cold, tones 1.0 and 1.2 MHz above the LO at -40 and -35 dBm each, and one tone at -35 dBm at slow_hot for the floor, about 4 CPU-hours, 5 us window | `doc/twotone.md` |
+| `make twotone-split` | The same two tones on the channel alone and on the switch and LNA alone (quads frozen), with the Gm-input transfer, source impedance, operating point and swings, at typ and slow_hot | `doc/twotone.md` |
 | `make crossings` | Each block's shortest bench, rx_nf, rx_tran, bias_startup and the headroom bench at the crossings of the specification's ranges | `doc/crossings.md` |
 | `make irr_samples` | rx_tran with 8 mismatch samples at slow_hot and at fast_cold, then the worst image rejection | `doc/irr_samples.md` |
 | `make controller-lo` | rx_tran with test_control in kit cells and the LO running, at every corner, about 70 minutes a corner | `doc/controller_lo.md` |
