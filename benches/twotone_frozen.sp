@@ -11,8 +11,8 @@ Karif twotone_frozen: input switch and LNA, two tones at the antenna pin with th
 .param level_dbm={tone_dbm}
 .param high_tone_on={tones - 1}
 .param tone_emf={sqrt(400 * pwr(10, (level_dbm - 30) / 10))}
-* Nothing switches with the quads frozen, so a step of 20 points a cycle is enough.
-.param max_step=20p
+* A 20 ps step reads the pin tone 0.2 dB low and the switch and LNA intercept about 2.6 dB high.
+.param max_step=10p
 .csparam max_step={max_step}
 
 * analog supply

@@ -60,7 +60,7 @@ The model's intercept at typ against the transistor two-tone record (`make twoto
 | -40 dBm | -16.52 dBm | -17.55 dBm |
 | -35 dBm | -16.65 dBm | -17.61 dBm |
 
-The model is about 1 dB optimistic. A first fit with the frozen RF gain and the conversion factor at one offset read -17.04 and -17.18 dBm, closer but with a model gain 1.1 dB high. The remaining difference is third-order distortion that the frozen block runs do not see, most likely in the LNA and the switching quad, so the `iip3` row's margin (3.3 dB at typ on the model) should be read as about 2.3 dB on the transistors.
+The model is about 1 dB optimistic. A first fit with the frozen RF gain and the conversion factor at one offset read -17.04 and -17.18 dBm, closer but with a model gain 1.1 dB high. The remaining difference is third-order distortion that the frozen block runs do not see. The two-tone split in `doc/twotone.md` puts about 0.5 dB of it in the channel with its quad running and 0.3 dB in the switch and LNA at typ, so the `iip3` row's margin (3.3 dB at typ on the model) should be read as about 2.3 dB on the transistors.
 
 ## Planted fault
 

@@ -31,7 +31,7 @@ We split the front end in two at the Gm gates and ran each half alone with the s
 | `twotone_gate` | Whole front end, one -40 dBm tone at LO + 1 MHz, LO running, 1.5 us | RF tone at the LNA output and at the Gm input of each channel |
 | `twotone_source`, `twotone_channel_input` | .ac at the LNA output of the whole front end, and at the C2 input of channel I alone, quads frozen in both states | Impedance behind channel I |
 | `twotone_channel` | Channel I with its two limiters and the bias block (`channel_pins.spice`), two tones at its C2 input | IM3 at 0.8 and 1.4 MHz at baseband, tone at the Gm input |
-| `twotone_frozen` | Whole front end with the quads frozen (`frontend_frozen.spice`), two tones at RF_IN, 20 ps maximum step | IM3 at 2.4408 and 2.4414 GHz at the LNA output and the Gm inputs |
+| `twotone_frozen` | Whole front end with the quads frozen (`frontend_frozen.spice`), two tones at RF_IN, maximum step `max_step` (10 ps, the runs below 20 ps) | IM3 at 2.4408 and 2.4414 GHz at the LNA output and the Gm inputs |
 | `twotone_op`, `twotone_swing` | Operating point (schematic, quads frozen), and the channel alone with the LO running (0.5 to 0.9 us) | Headroom of each device, inner node swings |
 | `twotone_trial` | The channel bench on a renamed copy of the extracted channel with its quad scaled by `quad_scale` | As `twotone_channel` |
 
@@ -52,7 +52,7 @@ The channel bench drives its C2 input through that series resistance and inducta
 
 Every figure below is from the extracted channel. Intercepts are the worse of the two products. The whole-front-end figures are the earlier records quoted above.
 
-| Corner | Pin level per tone | Channel alone | Switch and LNA, at the Gm input | Cascade | Whole front end |
+| Corner | Pin level per tone | Channel alone | Switch and LNA at the Gm input, 20 ps step | Cascade | Whole front end |
 |---|---|---|---|---|---|
 | typ | -40 dBm | -17.18 dBm | -5.76 dBm | -17.49 dBm | -17.55 dBm |
 | typ | -35 dBm | -17.38 dBm | -5.81 dBm | -17.67 dBm | -17.61 dBm |
@@ -68,9 +68,9 @@ The channel runs are `split_channel_typ_low` and `split_channel_typ_high` (EMF -
 | slow_hot | Channel | 2.86 | 2.86 |
 | slow_hot | Switch and LNA | 3.03 | 2.87 |
 
-The switch and LNA are 11.4 dB (typ) and 13.7 dB (slow_hot) above the channel and cost it 0.3 and 0.2 dB. The channel sets the in-channel intercept at both corners. The cascade matches the whole front end within 0.07 dB at typ, and within 0.07 dB at slow_hot at -35 dBm. At slow_hot and -40 dBm the whole front end reads 0.43 dB below the cascade, part of the way to the -21.0 dBm that the two stages' products would give if they added in phase. The channel's products at slow_hot rise only 2.86 dB for each dB. That is not a floor: one tone at the -35 dBm level (run `split_channel_single`) leaves -107.99 dBV in the 0.8 MHz bin and -113.74 dBV in the 1.4 MHz bin, 59.1 dB below the two-tone products. The intercept there is set by terms above the third order, which the operating points below explain.
+At 20 ps the switch and LNA are 11.4 dB (typ) and 13.7 dB (slow_hot) above the channel and cost it 0.3 and 0.2 dB (see the step check below). The channel sets the in-channel intercept at both corners. The cascade matches the whole front end within 0.07 dB at typ, and within 0.07 dB at slow_hot at -35 dBm. At slow_hot and -40 dBm the whole front end reads 0.43 dB below the cascade, part of the way to the -21.0 dBm that the two stages' products would give if they added in phase. The channel's products at slow_hot rise only 2.86 dB for each dB. That is not a floor: one tone at the -35 dBm level (run `split_channel_single`) leaves -107.99 dBV in the 0.8 MHz bin and -113.74 dBV in the 1.4 MHz bin, 59.1 dB below the two-tone products. The intercept there is set by terms above the third order, which the operating points below explain.
 
-At RF the switch and LNA products sit 68 dB below the fundamentals at -40 dBm, so the 20 ps step of the frozen runs is checked against a 10 ps run. STEP_SENTENCE
+The 20 ps step does not hold. A run at 10 ps (run `split_frozen_step`, slow_hot, -40 dBm) reads the pin 0.20 dB lower (-39.84 dBm, as the whole front end's own 10 ps runs read it), the Gm-input fundamental at -33.63 dBV, and the products at -105.38 and -96.64 dBV, 9 dB apart, so the switch and LNA intercept falls from -5.68 to -8.33 dBm. Products 63 to 72 dB below their fundamentals are close to what a transient at reltol 1e-3 resolves, so the switch and LNA figures above are uncertain by about 3 dB and their slopes say little. With -8.33 dBm the cascade at slow_hot and -40 dBm is -19.71 dBm, 0.28 dB above the whole front end. Either way the switch and LNA stay at least 11 dB above the channel, so the diagnosis below does not depend on them.
 
 ### Operating points and swings
 
@@ -117,10 +117,10 @@ The Gm pair needs more drain voltage at slow_hot, and the only node that can giv
 | IIP3 at the Gm input | -13.48 dBV | -12.81 dBV |
 | IIP3 referred to the pin | -19.26 dBm | -18.59 dBm |
 
-The wider quad gains 0.67 dB of intercept and 0.49 dB of channel gain at once, so it removes distortion rather than trading gain for linearity. With the switch and LNA at -5.39 dBm, the cascade at slow_hot moves from -19.44 to about -18.8 dBm at -35 dBm per tone. That is not yet the -18 dBm aim. TYP_TRIAL The trial kept the limiters as drawn, so each limiter drove about 170 fF instead of 95 fF and its edges were slower than they would be in the design. In the design the limiter's output stage and first buffer must double with the quad (24u/48u and 8u/14u), as when the quad last grew (`doc/failures/limiter-quad-load.md`). At 2.44 GHz and 1.2 V the extra switched capacitance of the four LO lines costs about 1 mW, and the wider buffers about as much again, which keeps the power near 16.5 mW at typ against the 18 mW limit (an estimate, not a run).
+The wider quad gains 0.67 dB of intercept and 0.49 dB of channel gain at once, so it removes distortion rather than trading gain for linearity. With the switch and LNA at -5.39 dBm, the cascade at slow_hot moves from -19.44 to about -18.8 dBm at -35 dBm per tone. That is not yet the -18 dBm aim. At typ the same trial (run `split_trial_typ`, -35 dBm level) reads -17.69 dBm at the pin against -17.38 dBm for the drawn quad, with 0.18 dB more channel gain and products 0.95 dB higher, so the wider quad costs typ 0.31 dB while it gives slow_hot 0.67 dB, and the two corners close from 1.9 to 0.9 dB apart on the channel alone. The trial kept the limiters as drawn, so each limiter drove about 170 fF instead of 95 fF and its edges were slower than they would be in the design. In the design the limiter's output stage and first buffer must double with the quad (24u/48u and 8u/14u), as when the quad last grew (`doc/failures/limiter-quad-load.md`). At 2.44 GHz and 1.2 V the extra switched capacitance of the four LO lines costs about 1 mW, and the wider buffers about as much again, which keeps the power near 16.5 mW at typ against the 18 mW limit (an estimate, not a run).
 
 The rest of the way to -18 dBm must come from the Gm pair's source. Its tail keeps only 53 mV at slow_hot, so the Gm bias cannot come down until the tail runs at a lower Vdsat. A tail of twice the width (640 um at 0.5 um) with the replica's gate bias 30 to 40 mV lower would hand that voltage to the Gm pair. That change was not simulated. Faster LO edges at slow_hot would also shorten the dips at each crossing (`doc/failures/gain-spread.md`).
 
 ### Not run
 
-The split was run at typ and slow_hot only. Its runs were made one bench at a time with the settings that `make twotone-split` holds, into run folders named in the tables above (the target itself gathers them into fewer folders), and the summary was run over those folders. The source impedance comes from .ac runs with the quads frozen. The trial quad was run at the -35 dBm level only, with the limiters as drawn, and not in the whole front end. The tail change was not simulated. The four-corner `make twotone` was not run on the present design.
+The split was run at typ and slow_hot only. Its runs were made one bench at a time with the settings that `make twotone-split` holds (except the frozen runs' 20 ps step, where the target now takes 10 ps), into run folders named in the tables above (the target itself gathers them into fewer folders), and the summary was run over those folders. The source impedance comes from .ac runs with the quads frozen. The trial quad was run at the -35 dBm level only, with the limiters as drawn, and not in the whole front end, so the typ loss may partly be the limiters' slower edges. The switch and LNA were run at 10 ps at one corner and level only, and not at reltol 1e-4. The tail change was not simulated. The four-corner `make twotone` was not run on the present design.
