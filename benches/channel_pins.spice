@@ -34,6 +34,6 @@ cbb_n bbn 0 1p
 
 * baseband gates held only by the triode devices, as in frontend_pins.spice
 .nodeset v(xch.bgp)=0.83 v(xch.bgn)=0.83
-.options gminfactor=2
+.options gminfactor=3
 
 xch rfin lop lon tbus_p tbus_n en_rx en_test settle inotch ib_ch_i bbp bbn vcm vdd 0 channel

@@ -35,14 +35,19 @@ cbb_qn bb_qn 0 1p
 * With the settle switches open each baseband gate is held only by its deep-triode device, which
 * saturates some 0.2 V away from VCM. Gmin stepping pulls the four gates that far down, and near
 * a shunt of 1e-8 S they jump back to VCM faster than tenfold steps can follow. The gates start
-* at VCM's level (0.81 to 0.88 V over the corners) and the steps are halved.
-* test_control in kit cells has nodes between two series transistors that are both off while
-* RST_N is low (the flops' reset stacks), held only by junction leakage. Every node gets 1 Tohm to
-* ground, which gives those nodes a path and moves a baseband gate by microvolts, and the mode
-* lines start where RST_N low puts them.
+* at VCM's level (0.81 to 0.88 V over the corners) and gmin falls threefold at each step.
 .nodeset v(xdut.xch_i.bgp)=0.83 v(xdut.xch_i.bgn)=0.83 v(xdut.xch_q.bgp)=0.83 v(xdut.xch_q.bgn)=0.83
+.options gminfactor=3
+
+* test_control in kit cells has nodes between two series transistors that are both off while
+* RST_N is low (the flops' reset stacks), held only by junction leakage. In that view every node
+* gets 1 Tohm to ground, which gives those nodes a path and moves a baseband gate by microvolts,
+* the mode lines start where RST_N low puts them, and gmin falls twofold at each step (threefold
+* lost the receive-mode operating point of test_mode at typ).
 .nodeset v(xdut.en_test)={vdd_dig*test_mode} v(xdut.en_rx)={vdd_dig*(1-test_mode)}
-.options gminfactor=2 rshunt=1e12
+.if (control_view == 1)
+.options rshunt=1e12 gminfactor=2
+.endif
 
 xdut rf_in lo_ip lo_in lo_qp lo_qn bb_ip bb_in bb_qp bb_qn iref inotch settle test tbus_p tbus_n clk rst_n
 + vdd vddd 0 karif_rx

@@ -31,6 +31,10 @@ set wr_vecnames
 
 * The hold after reset release ends at 369 ns. TEST rises at 0.45 us and falls at 1.0 us.
 * TBUS sits 0.15 V below and above the mixer output common mode of the operating point.
+* SETTLE is high until 0.1 us, inside that hold, so the operating point has the baseband gates
+* on their settle switches rather than on the triode devices alone, which gmin stepping loses.
+let vdig = @vvddd[dc]
+alter vsettle dc=$&vdig
 op
 let mixer_cm = (v(xdut.xch_i.mop) + v(xdut.xch_i.mon) + v(xdut.xch_q.mop) + v(xdut.xch_q.mon)) / 4
 print mixer_cm
@@ -45,6 +49,7 @@ foreach index 1 2
   end
   let vdig = @vvddd[dc]
   alter @vtest[pwl] = [ 0 0 0.45u 0 0.4501u $&vdig 1.0u $&vdig 1.0001u 0 ]
+  alter @vsettle[pwl] = [ 0 $&vdig 0.1u $&vdig 0.1001u 0 ]
   alter vtbus dc=$&bus
   tran 50p 1.6u 0 1n
   let test = v(test)

@@ -11,9 +11,10 @@ from karif.oppoint import op_only, outcomes, worst
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# model_twotone runs the Verilog-A model alone. rx_tran_control is the rx_tran body with the
+# model_twotone runs the Verilog-A model alone, and the conversion-loss decks run a probed copy of
+# the channel that their command bench writes. rx_tran_control is the rx_tran body with the
 # kit-cell controller, whose operating point mode_change and rx_isolation already solve.
-SKIPPED = {"model_twotone.sp", "rx_tran_control.sp"}
+SKIPPED = {"model_twotone.sp", "rx_tran_control.sp", "conversion_loss.sp", "conversion_loss_ac.sp"}
 
 
 def scratch_tree(out):

@@ -18,9 +18,13 @@ rrf rf_src rf_in 50
 set wr_singlescale
 set wr_vecnames
 
-* test mode first, the order in which both operating points converged at every corner
+* Isolation is read at the LNA output, ahead of the notch, so the settle switches are closed. The
+* baseband gates are then held by them rather than by the triode devices alone, which gmin
+* stepping loses. Test mode runs first.
 alterparam test_mode=1
 reset
+let vdig = @vvddd[dc]
+alter vsettle dc=$&vdig
 ac lin 1 2.45e9 2.45e9
 let lna_out = v(xdut.lna_out)
 let pin = v(rf_in)
@@ -28,6 +32,8 @@ wrdata rx_isolation_test.txt lna_out pin
 
 alterparam test_mode=0
 reset
+let vdig = @vvddd[dc]
+alter vsettle dc=$&vdig
 ac lin 1 2.45e9 2.45e9
 let lna_out = v(xdut.lna_out)
 let pin = v(rf_in)

@@ -13,7 +13,10 @@ mode controller and froze the LO in the mode-change bench. Cases 24 to 28 come f
 that moved the model's planted fault to the LNA and the s11 row, split rx_tran for a run with the controller
 in kit cells, and listed the reset hand-over case as a miss. The same reading found no fault in the new
 slip itself and none in what the split deck measures; the parameter order it asked about holds, because
-``karif_rx.spice`` carries no default of ``control_view``.
+``karif_rx.spice`` carries no default of ``control_view``. Cases 29 to 33 come from a reading of the plan's
+next steps (the LO path made complementary and drawn, the reset hand-over, and the low-gain mode) against the
+built netlists, and each is listed with the later work that will cover it. Case 34 comes from a transistor
+two-tone at slow_hot, which the records had never run, set against the model that judges the ``iip3`` row.
 
 .. list-table::
    :header-rows: 1
@@ -341,3 +344,19 @@ slip itself and none in what the split deck measures; the parameter order it ask
        turn-off through its 20.8 kohm gate resistor.
      - Not built yet (with the LO path). To be covered by the hand-over bench in ``control_bench``, on the
        RTL and on the netlist; ``control_reset_handover`` stays in ``signoff/pending`` until then
+   * - 34
+     - The ``iip3`` row is judged on the model, whose only third-order terms were the Gm and baseband stages
+       fitted with the quad frozen. The transistor two-tone at slow_hot (tones at LO + 1.0 and + 1.2 MHz
+       after the settle release, channel extracted) reads -19.99 dBm at -40 dBm per tone and -19.51 dBm at
+       -35 dBm, where the model read -16.50 dBm. The row was met on the model with 3.5 dB to spare while the
+       transistors sat at its limit, at the corner where the gain stretch also misses.
+     - high
+     - The model takes its RF gain and its third-order terms from a short transient of the whole front end
+       with both quads running (``benches/model_running.sp``): the LNA's product at RF and the compression of
+       the Gm stage with its quad and of the baseband stage, each fitted at the corner judged. The two-tone
+       split (``doc/twotone.md``) shows that the channel sets the intercept, with the Gm pair at the edge of
+       triode at slow_hot. The transistor margin is not mended yet: a wider quad gained 0.67 dB at slow_hot
+       on a trial copy of the channel, short of the -18 dBm aim.
+     - ``model`` at every corner (runs ``run_typ2``, ``run_slow_hot2``, ``run_slow_cold2``,
+       ``run_fast_cold2``: -17.40, -19.93, -18.06 and -16.77 dBm); ``make twotone`` at the four corners
+       (runs ``twotone_pair`` and ``twotone_single``); the transistor margin stays a listed aim

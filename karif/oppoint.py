@@ -13,7 +13,7 @@ OUTCOMES = ("failed", "transient", "source", "gmin", "newton")
 
 
 def op_only(deck):
-    """The deck with every analysis in its control block replaced by an op and a marker.
+    """The deck with every analysis replaced by an op (a 2 ps transient for a transient) and a marker.
 
     Measurements and output are dropped, because they read analyses that no longer run.
     Everything else (alterparam, reset, alter, loops) stays, so each operating point the deck
@@ -42,7 +42,12 @@ def op_only(deck):
             if match:
                 analyses += 1
                 indent = match.group(1)
-                out.append(f"{indent}op")
+                # A transient's own operating point takes each source at its value at time zero,
+                # which can differ from its dc value, so a transient stays a transient of 2 ps.
+                if match.group(2).lower() == "tran":
+                    out.append(f"{indent}tran 1p 2p")
+                else:
+                    out.append(f"{indent}op")
                 out.append(f"{indent}echo {MARK}")
                 continue
             if DROPPED.match(line):

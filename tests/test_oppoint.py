@@ -38,7 +38,7 @@ def test_op_only_replaces_every_analysis_and_keeps_the_sequence():
     lines = op_only(DECK).splitlines()
     body = lines[lines.index(".control") + 1:lines.index(".endc")]
     assert body == ["set wr_vecnames", "op", f"echo {MARK}", "alterparam state=0", "reset",
-                    "  op", f"  echo {MARK}", "let x = v(a)", "echo op_lines = 2"]
+                    "  tran 1p 2p", f"  echo {MARK}", "let x = v(a)", "echo op_lines = 2"]
     assert lines[:2] == ["Karif bench", "vvdd vdd 0 1.2"]
 
 

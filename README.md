@@ -53,7 +53,9 @@ The figures below come from `.ci/run` on a clean clone of main (commit e29d7d4, 
 
 The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and fast_cold (ff, 1.32 V, -20 C), with the resistor and capacitor corners that match. The input switch adds 0.074 to the noise factor at typ and 0.118 at slow_hot (bench rx_nf, figure `switch_noise_factor`).
 
-The model (`model/karif_rx.va`, `doc/model.md`) takes every parameter from block runs at the same corner and reads 0.32 to 0.53 dB above the transistors' conversion gain. Its IIP3 of -16.65 dBm at typ is about 1 dB above the -17.55 dBm of the transistor two-tone run (`make twotone`), because it carries no third-order term of the LNA (0.3 dB at typ) and fits the Gm and baseband stages with the quad frozen (0.5 dB). The two-tone split in `doc/twotone.md` shows that the channel sets the intercept at typ and at slow_hot, where the Gm pair runs at the edge of triode. rx_psrr takes the conversion gain as 2/pi times the LNA's RF gain and the frozen channel gain. The model bench's transient at typ read the RF gain to the Gm input 0.53 dB lower with the quads running than the frozen .ac, so the rejection figures may be optimistic by about that much.
+The model (`model/karif_rx.va`, `doc/model.md`) takes every parameter from block runs at the same corner. Its RF gain and its third-order terms come from a short transient of the whole front end with both quads running (the LNA's product at RF, and the compression of the Gm stage with its quad and of the baseband stage), so it now reads within 0.06 dB of the transistors' conversion gain and within 0.5 dB of the transistor two-tone at typ and slow_hot. The earlier model, whose only third-order terms came from frozen block runs, read -16.5 dBm at slow_hot where the transistors read -19.99 dBm (`doc/design_review.rst`, case 34). The `iip3` row therefore holds by only about 0.1 dB at slow_hot, which is the true margin of the circuit. The two-tone split in `doc/twotone.md` shows that the channel sets the intercept at typ and at slow_hot, where the Gm pair runs at the edge of triode, and a wider quad gained 0.67 dB there on a trial copy of the channel (`doc/failures/gm-pair-headroom-slow-hot.md`). rx_psrr takes the conversion gain as 2/pi times the LNA's RF gain and the frozen channel gain, which reads the RF gain to the Gm input about 0.5 dB above the running quads, so the rejection figures may be optimistic by about that much.
+
+Every deck finds its operating point from two guesses and one setting in the shared fixtures `benches/frontend_pins.spice` and `benches/channel_pins.spice`: the baseband gates, which with the settle switches open are held only by their deep-triode devices, start at VCM's level, gmin stepping takes threefold steps, and in the decks that run test_control in kit cells its output lines start where RST_N low puts them and every node has 1 Tohm to ground. `make opcheck` solves the operating point of every deck at the four corners and the crossings (`doc/opcheck.md`, `doc/failures/operating-point-triode-gates.md`).
 
 The drawn channel is 709.6 by 127.0 um (90,169 um2) with 2,189 fF of extracted wiring. It has zero errors in the kit's KLayout DRC deck and matches its schematic in LVS. Its frozen gain from the Gm gates to the baseband pins reads 19.34, 18.67 and 19.81 dB on the extraction at typ, slow_hot and fast_cold (`signoff/channel.toml`). The floorplan and matching are described in `doc/channel_layout.md`.
 
@@ -91,6 +93,7 @@ Runs too long for CI are make targets, each with its own configuration beside th
 | `make crossings` | Each block's shortest bench, rx_nf, rx_tran, bias_startup and the headroom bench at the crossings of the specification's ranges | `doc/crossings.md` |
 | `make irr_samples` | rx_tran with 8 mismatch samples at slow_hot and at fast_cold, then the worst image rejection | `doc/irr_samples.md` |
 | `make controller-lo` | rx_tran with test_control in kit cells and the LO running, at every corner, about 70 minutes a corner | `doc/controller_lo.md` |
+| `make opcheck` | Every deck with its analyses replaced by operating points, at the four corners and the six crossings, then again with the resized limiter of `tests/cases/lo_limiter_resized.spice` | `doc/opcheck.md` |
 
 The datasheet's results table and plots are written by `python3 -m karif.datasheet build/signoff/karif` from the folder of a whole sign-off run.
 
