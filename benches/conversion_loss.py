@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from benches.model import FAILURE, SimulationError, environment
+from benches.model import SimulationError, check_run, environment
 from karif import commutation
 from karif.errors import MeasurementError
 from karif.report import emit
@@ -88,14 +88,7 @@ def run(deck, folder, header, netlist, pins):
     log = folder / f"{deck}.log"
     with log.open("w") as output:
         status = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
-    if status != 0:
-        raise SimulationError(f"{deck}: ngspice exited with {status}, see {log}")
-    failure = FAILURE.search(text)
-    if failure:
-        raise SimulationError(f"{deck}: {failure.group(0).strip()!r} in {log}")
-    if "Transient op started" in text:
-        raise SimulationError(f"{deck}: the operating point fell back to a transient op, see {log}")
+    check_run(deck, status, log)
 
 
 def frozen_gain(folder, offset_hz):

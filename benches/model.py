@@ -71,6 +71,12 @@ def simulate(deck, folder, header, netlist=None):
         status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT).returncode
     finished = os.times()
+    check_run(deck, status, log)
+    return finished.children_user + finished.children_system - started.children_user - started.children_system
+
+
+def check_run(deck, status, log):
+    """Refuse a run that failed, logged an error or fell back to a transient op."""
     text = log.read_text(errors="replace")
     if status != 0:
         raise SimulationError(f"{deck}: ngspice exited with {status}, see {log}")
@@ -79,7 +85,6 @@ def simulate(deck, folder, header, netlist=None):
         raise SimulationError(f"{deck}: {failure.group(0).strip()!r} in {log}")
     if "Transient op started" in text:
         raise SimulationError(f"{deck}: the operating point fell back to a transient op, see {log}")
-    return finished.children_user + finished.children_system - started.children_user - started.children_system
 
 
 def table(folder, name):

@@ -83,9 +83,10 @@ def outcomes(log):
     parts = re.split(rf"^{MARK}\s*$", log, flags=re.MULTILINE)
     if len(parts) < 2:
         raise MeasurementError("the log holds no finished operating point")
-    tail = parts[-1]
-    if re.search(r"^\s*(error|fatal)\b|simulation\(s\) aborted", tail, re.IGNORECASE | re.MULTILINE):
-        raise MeasurementError("the run stopped after its last finished operating point")
+    # The deck's own lets may fail on vectors that only its analyses made, so errors after the
+    # last operating point are left alone, but the control block must have reached its end.
+    if not re.search(r"^op_lines\s*=\s*\d+\s*$", parts[-1], re.MULTILINE):
+        raise MeasurementError("the run stopped before the end of its control block")
     return [outcome(segment) for segment in parts[:-1]]
 
 

@@ -71,7 +71,8 @@ def test_garbled_or_missing_logs_fail():
     with pytest.raises(MeasurementError):
         outcomes("Circuit: bench\nNote: Dynamic gmin stepping completed\n")
     with pytest.raises(MeasurementError):
-        outcomes(log(GMIN) + "Error: simulation(s) aborted\n")
+        outcomes(log(GMIN).replace("op_lines = 2\n", "Error: simulation(s) aborted\n"))
+    assert outcomes(log(GMIN) + 'Error: RHS "db(gain)" invalid\n') == ["gmin"]
     with pytest.raises(MeasurementError):
         worst([])
     with pytest.raises(MeasurementError):
