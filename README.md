@@ -20,7 +20,7 @@ The channel (mixer, notch and baseband stage) is drawn in Magic by `layout/chann
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of main (commit e29d7d4, 2026-12-23), which ran `signoff run signoff/channel.toml` and `signoff run signoff/karif.toml` over the four corners of the specification. Every row passed, every planted fault was caught, and both ended in SIGNOFF PASS. In every deck the channel is its Magic extraction, with the parallel fingers merged back into kit devices and every wiring capacitance kept (`doc/failures/extracted-finger-devices.md`). The switch, LNA, limiters and bias are schematics. test_control is its synthesised netlist of kit cells in the decks that select or change the mode, and the decks that stay in receive mode take its lines from five inverters (`doc/failures/transient-logic-cost.md`). The noise figure is an estimate from `.noise`, as the specification defines it. The datasheet (`doc/datasheet.md`) gives every row at every corner.
+The figures below come from `.ci/run` on a clean clone of main (commit 19f9faf, 2026-12-23), which ran `signoff run signoff/channel.toml` and `signoff run signoff/karif.toml` over the four corners of the specification. Every row passed, every planted fault was caught, and both ended in SIGNOFF PASS. In every deck the channel is its Magic extraction, with the parallel fingers merged back into kit devices and every wiring capacitance kept (`doc/failures/extracted-finger-devices.md`). The switch, LNA, limiters and bias are schematics. test_control is its synthesised netlist of kit cells in the decks that select or change the mode, and the decks that stay in receive mode take its lines from five inverters (`doc/failures/transient-logic-cost.md`). The noise figure is an estimate from `.noise`, as the specification defines it. The datasheet (`doc/datasheet.md`) gives every row at every corner.
 
 | Row | Limit | Worst over corners | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -28,7 +28,7 @@ The figures below come from `.ci/run` on a clean clone of main (commit e29d7d4, 
 | S11, 2.40 to 2.48 GHz | at most -10 dB | -20.0 dB | fast_cold | transistors | met |
 | Conversion gain at 1 MHz | at least 24 dB | 28.07 dB (30.24 dB at typ) | slow_hot | transistors | met |
 | Conversion gain, stretch | at least 30 dB | 28.07 dB | slow_hot | transistors | missed (stretch) |
-| In-channel IIP3 | at least -20 dBm | -16.98 dBm (-16.65 dBm at typ) | slow_cold | model | met |
+| In-channel IIP3 | at least -20 dBm | -19.93 dBm (-17.40 dBm at typ) | slow_hot | model | met |
 | DC notch corner, 20 mismatch samples at each corner | 2 to 11 kHz | 3.71 kHz (3.71 to 5.80 kHz) | slow_hot | transistors | met |
 | Supply ripple rejection at 1 MHz, 8 mismatch samples | at least 35 dB | 51.0 dB | typ | transistors | met |
 | Supply ripple rejection at 1 MHz, every corner | at least 35 dB | 49.0 dB | slow_cold | transistors | met |
@@ -38,7 +38,7 @@ The figures below come from `.ci/run` on a clean clone of main (commit e29d7d4, 
 | Image rejection, every corner | at least 25 dB | 82.7 dB | fast_cold | transistors | met |
 | LO limiter start-up after the supply ramp | at most 100 ns | 20.6 ns | slow_hot | transistors | met |
 | LO limiter self-bias loop phase margin | at least 45 deg | 81.1 deg | slow_cold | transistors | met |
-| Model against transistors, conversion gain at 1 MHz | at most 1 dB | 0.53 dB | slow_hot | model and transistors | met |
+| Model against transistors, conversion gain at 1 MHz | at most 1 dB | 0.058 dB | slow_hot | model and transistors | met |
 | test_control bench, reset test, routing violations | 0 each | 0, 0, 0 | one run | RTL, gates, routed block | met |
 | test_control setup slack, slow and fast, 5% derate | at least 0 ns | 19.78 ns, 21.36 ns | one run | routed block | met |
 | test_control hold slack, slow and fast, 5% derate | at least 0 ns | 0.561 ns, 0.116 ns | one run | routed block | met |
@@ -117,4 +117,4 @@ Netlists are built from the schematics into `build/`, which is never committed.
 
 ## CPU time
 
-`.ci/run` on a clean clone of commit e29d7d4 took 1,431 s (24 min) of wall time on an 8-core machine, inside the 30-minute aim. `signoff run signoff/karif.toml` spent 1,310 s on the rows and 30 s on its three planted faults, which aim at the short s11 and control_bench rows. The twelve rx_tran transients (four corners and the eight mismatch samples of `irr_mismatch`) take about 7 CPU-minutes each, and the model bench about 10 CPU-minutes a corner, 7 of them in its comparison transient, which runs beside the block runs. rx_tran runs at reltol 1e-3, three times faster than at 1e-4, for a gain 0.13 dB lower at typ. An earlier fault aimed at the model bench took 990 s alone (`doc/failures/ci-time.md`).
+`.ci/run` on a clean clone of commit 19f9faf took 1,445 s (24 min) of wall time on an 8-core machine, inside the 30-minute aim. `signoff run signoff/karif.toml` spent 1,317 s on the rows and 13 s on its three planted faults, which aim at the short s11 and control_bench rows. The twelve rx_tran transients (four corners and the eight mismatch samples of `irr_mismatch`) take about 7 CPU-minutes each, and the model bench 12 to 14 CPU-minutes a corner, 7 of them in its comparison transient, which runs beside the block runs. rx_tran runs at reltol 1e-3, three times faster than at 1e-4, for a gain 0.13 dB lower at typ. An earlier fault aimed at the model bench took 990 s alone (`doc/failures/ci-time.md`).

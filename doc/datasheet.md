@@ -60,17 +60,17 @@ Every row of the specification and the project's own rows at each corner, worst 
 | s11: S11 over 2.40 to 2.48 GHz, worst point | at most -10 dB | -23.98 | -23.35 | -24.08 | -20 | none | transistors, channel extracted |
 | gain: Conversion gain at 1 MHz, differential baseband over RF pin voltage, worse of I and Q, from transistors | at least 24 dB | 30.24 | 28.07 | 29.89 | 31.2 | none | transistors, channel extracted |
 | gain_stretch: Conversion gain at 1 MHz, stretch goal | at least 30 dB (stretch) | 30.24 | 28.07 | 29.89 | 31.2 | none | transistors, channel extracted |
-| iip3: In-channel IIP3 from the model, tones 1.0 and 1.2 MHz above the LO | at least -20 dBm | -16.65 | -16.5 | -16.98 | -16.73 | none | model (fit to transistors, channel extracted) |
+| iip3: In-channel IIP3 from the model, tones 1.0 and 1.2 MHz above the LO | at least -20 dBm | -17.4 | -19.93 | -18.06 | -16.77 | none | model (fit to transistors, channel extracted) |
 | notch: DC notch corner, extracted channel core under mismatch | 2 to 11 kHz | 4.574 to 4.725 | 3.705 to 3.823 | 4.551 to 4.709 | 5.643 to 5.797 | 20 | transistors, channel extracted |
 | psrr: Rejection of a 1 MHz supply ripple, conversion gain over supply-to-differential-output gain, LO quad static, extracted channel core under mismatch | at least 35 dB | 51.02 |  |  |  | 8 | transistors, channel extracted |
 | psrr_corners: Rejection of a 1 MHz supply ripple at every corner, extracted channel core, no mismatch | at least 35 dB | 51.44 | 49.53 | 49.01 | 53.14 | none | transistors, channel extracted |
 | power: Supply power from a transient with the LO running, from transistors | at most 18 mW | 14.58 |  |  |  | none | transistors, channel extracted |
-| isolation: Test-mode isolation at 2.45 GHz, RF pin to LNA output, between the two modes, stretch goal | at least 25 dB (stretch) | 30.56 | 31.17 | 31.18 | 29.76 | none | transistors, channel extracted |
+| isolation: Test-mode isolation at 2.45 GHz, RF pin to LNA output, between the two modes, stretch goal | at least 25 dB (stretch) | 30.57 | 31.17 | 31.18 | 29.76 | none | transistors, channel extracted |
 | function_typ: Whole front end downconverts an upper-sideband tone to I and Q in quadrature, as image rejection | at least 25 dB | 91.69 |  |  |  | none | transistors, channel extracted |
-| function: Whole front end downconverts an upper-sideband tone to I and Q in quadrature at every corner, as image rejection | at least 25 dB | 91.69 | 106.2 | 94.95 | 82.68 | none | transistors, channel extracted |
+| function: Whole front end downconverts an upper-sideband tone to I and Q in quadrature at every corner, as image rejection | at least 25 dB | 91.69 | 106 | 94.95 | 82.48 | none | transistors, channel extracted |
 | lo_startup: LO limiter reaches full swing after the supply ramp, from transistors | at most 100 ns | 8.871 | 20.56 | 19.76 | 3.629 | none | schematic |
 | lo_stability: Phase margin of the LO limiter's self-bias feedback loop | at least 45 deg | 84.84 | 82.16 | 81.08 | 86.99 | none | schematic |
-| model_gain: Model conversion gain against the transistors' at 1 MHz, magnitude of the difference | at most 1 dB | 0.3957 | 0.5297 | 0.4462 | 0.3193 | none | model (fit to transistors, channel extracted) |
+| model_gain: Model conversion gain against the transistors' at 1 MHz, magnitude of the difference | at most 1 dB | 0.02392 | 0.0582 | 0.04433 | 0.01487 | none | model (fit to transistors, channel extracted) |
 | control_bench: Self-checking bench of the test-mode controller, failed checks | at most 0 | 0 |  |  |  | none | RTL and gate netlist in Icarus, run once |
 | control_reset: Reset test in Icarus, outputs unknown after reset | at most 0 | 0 |  |  |  | none | RTL and gate netlist in Icarus, run once |
 | control_routed: Stock OpenROAD flow of the controller, routing violations | at most 0 | 0 |  |  |  | none | routed block in OpenROAD, run once |
@@ -81,7 +81,7 @@ Every row of the specification and the project's own rows at each corner, worst 
 | vcm_stability: Phase margin of the VCM follower loop in bias, settle switches open | at least 45 deg | 76.77 | 89.74 | 84.65 | 77.87 | none | schematic |
 | bias_startup: Bias lines and VCM within 2 mV of their operating point after the supply ramp, settle switches closed | at most 2000 ns | 1099 | 1352 | 1398 | 874.1 | none | schematic |
 | irr_mismatch: Image rejection of an upper-sideband tone, whole front end under 8 seeded mismatch samples | at least 25 dB | 28.56 |  |  |  | 8 | transistors, channel extracted |
-| test_mode_corner: Notch corner read through TBUS in test mode against the same channel in receive mode, worse of I and Q | at most 0.2 % | 0.007985 | 0.005508 | 0.009271 | 0.008219 | none | transistors, channel extracted |
+| test_mode_corner: Notch corner read through TBUS in test mode against the same channel in receive mode, worse of I and Q | at most 0.2 % | 0.007998 | 0.005498 | 0.009275 | 0.008212 | none | transistors, channel extracted |
 | test_mode_gain: In-band gain at 1 MHz read through TBUS in test mode against the receive-mode gain from the mixer outputs, worse of I and Q | at most 0.03 dB | 0.001126 | 0.0008806 | 0.00119 | 0.001213 | none | transistors, channel extracted |
 | mode_change_recovery: Worst \|baseband gate - VCM\| just after each settle release, both mode changes, TBUS 0.15 V below and above the receive-mode mixer output common mode | at most 20 mV | 0.187 | 0.4602 | 0.3454 | 0.1426 | none | transistors, channel extracted, logic in kit cells |
 | mode_change_junctions: Largest forward voltage over both mode changes across every notch junction: triode, settle and replica PMOS to their n-well at VCM, transmission and test gates to VDD and VSS | at most 300 mV | 86.42 | 81.89 | 83.2 | 85.12 | none | transistors, channel extracted, logic in kit cells |
@@ -101,7 +101,7 @@ Noise figure (rx_nf, estimate from .noise) and conversion gain (rx_tran, transis
 
 ![Two-tone spectrum of the model](model_twotone.png)
 
-I output of the model at typ with two tones of -35 dBm at LO + 1.0 and + 1.2 MHz (model bench), over a 5 us window. The third-order products at 0.8 and 1.4 MHz set the model's IIP3 of -16.6 dBm.
+I output of the model at typ with two tones of -35 dBm at LO + 1.0 and + 1.2 MHz (model bench), over a 5 us window. The third-order products at 0.8 and 1.4 MHz set the model's IIP3 of -17.4 dBm at typ.
 
 ![Channel layout](channel_layout.png)
 
@@ -109,4 +109,4 @@ The channel as drawn by `layout/channel.tcl` (709.6 by 127.0 um), rendered by `l
 
 ## Limitations
 
-The conversion gain misses the 30 dB stretch goal at slow_hot and slow_cold (28.07 dB worst), and image rejection under mismatch reaches 28.6 dB in the worst of eight samples at typ against an aim of 35 dB (doc/failures/gain-spread.md, doc/failures/quadrature-mismatch.md). The model's IIP3 reads about 1 dB above the transistor two-tone run at typ (doc/model.md). Above the 1 dB point the gain keeps falling, to 4.7 dB of compression at -20 dBm at typ, and no gain step is built yet. No simulation has test_control in kit cells together with the LO running, and a TEST change within two clocks of the reset release swaps the enables without a break cycle while the settle switches are closed (doc/design_review.rst, cases 21 and 22).
+The conversion gain misses the 30 dB stretch goal at slow_hot and slow_cold (28.07 dB worst), and image rejection under mismatch reaches 28.6 dB in the worst of eight samples at typ against an aim of 35 dB (doc/failures/gain-spread.md, doc/failures/quadrature-mismatch.md). The transistor two-tone (make twotone, doc/twotone.md) reads -19.99 dBm of in-channel IIP3 at slow_hot, at the limit, and the model that judges the iip3 row now agrees with it within 0.1 dB there (doc/model.md). Above the 1 dB point the gain keeps falling, to 4.7 dB of compression at -20 dBm at typ, and no gain step is built yet. No simulation has test_control in kit cells together with the LO running, and a TEST change within two clocks of the reset release swaps the enables without a break cycle while the settle switches are closed (doc/design_review.rst, cases 21 and 22).

@@ -29,6 +29,7 @@ The aids now sit at the causes, in the shared fixtures and in the two decks whos
 | `frontend_pins.spice` | Mode lines guessed where RST_N low puts them | Gmin stepping through test_control's kit cells failed without it |
 | `frontend_pins.spice`, kit-cell view only | `rshunt=1e12`, `gminfactor=2` | 1 Tohm gives the reset-stack nodes a path and moves a baseband gate by microvolts; threefold steps lost test_mode's receive-mode operating point at typ (run `opc_i`) |
 | `rx_isolation.sp` | Settle switches closed | Isolation is read at the LNA output, ahead of the notch |
+| `rx_s11.sp` | Settle switches closed | S11 is read at the antenna pin, ahead of the notch; with the LNA replica slip planted, the operating point at slow_cold failed without it (CI run of commit 13e9b75), and S11 moves by under 0.005 dB |
 | `mode_change.sp` | SETTLE high until 0.1 us | test_control holds settle closed from the reset release to 369 ns anyway, so the transient after 20 ns is unchanged |
 | `signoff/karif.toml` | `itl1=3000 itl6=1000` | Iteration limits for the extracted channels, from `doc/failures/operating-point-fallback.md` |
 
