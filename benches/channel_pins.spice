@@ -32,8 +32,7 @@ cw_lon lon 0 20f
 cbb_p bbp 0 1p
 cbb_n bbn 0 1p
 
-* baseband gates held only by the triode devices, as in frontend_pins.spice
-.nodeset v(xch.bgp)=0.83 v(xch.bgn)=0.83
-.options gminfactor=3
+* Newton's current test, as in frontend_pins.spice
+.options abstol=1e-9
 
 xch rfin lop lon tbus_p tbus_n en_rx en_test settle inotch ib_ch_i bbp bbn vcm vdd 0 channel

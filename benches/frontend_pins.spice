@@ -32,21 +32,17 @@ cbb_in bb_in 0 1p
 cbb_qp bb_qp 0 1p
 cbb_qn bb_qn 0 1p
 
-* With the settle switches open each baseband gate is held only by its deep-triode device, which
-* saturates some 0.2 V away from VCM. Gmin stepping pulls the four gates that far down, and near
-* a shunt of 1e-8 S they jump back to VCM faster than tenfold steps can follow. The gates start
-* at VCM's level (0.81 to 0.88 V over the corners) and gmin falls threefold at each step.
-.nodeset v(xdut.xch_i.bgp)=0.83 v(xdut.xch_i.bgn)=0.83 v(xdut.xch_q.bgp)=0.83 v(xdut.xch_q.bgn)=0.83
-.options gminfactor=3
+* Newton's current test is 1 nA. RDEG carries no dc, and its kit model solves its current as an
+* unknown of its own, which follows the baseband gates. Held to VCM by 2.3 Mohm beside the 55 mohm
+* series resistors of their cap_cmim units, the gates round by nanovolts, some 10 to 100 pA in
+* RDEG, so at the default 1 pA Newton converges only by chance.
+.options abstol=1e-9
 
 * test_control in kit cells has nodes between two series transistors that are both off while
 * RST_N is low (the flops' reset stacks), held only by junction leakage. In that view every node
-* gets 1 Tohm to ground, which gives those nodes a path and moves a baseband gate by microvolts,
-* the mode lines start where RST_N low puts them, and gmin falls twofold at each step (threefold
-* lost the receive-mode operating point of test_mode at typ).
-.nodeset v(xdut.en_test)={vdd_dig*test_mode} v(xdut.en_rx)={vdd_dig*(1-test_mode)}
+* gets 1 Tohm to ground, which moves a baseband gate by microvolts.
 .if (control_view == 1)
-.options rshunt=1e12 gminfactor=2
+.options rshunt=1e12
 .endif
 
 xdut rf_in lo_ip lo_in lo_qp lo_qn bb_ip bb_in bb_qp bb_qn iref inotch settle test tbus_p tbus_n clk rst_n

@@ -55,7 +55,7 @@ The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (s
 
 The model (`model/karif_rx.va`, `doc/model.md`) takes every parameter from block runs at the same corner. Its RF gain and its third-order terms come from a short transient of the whole front end with both quads running (the LNA's product at RF, and the compression of the Gm stage with its quad and of the baseband stage), so it now reads within 0.06 dB of the transistors' conversion gain and within 0.5 dB of the transistor two-tone at typ and slow_hot. The earlier model, whose only third-order terms came from frozen block runs, read -16.5 dBm at slow_hot where the transistors read -19.99 dBm (`doc/design_review.rst`, case 34). The `iip3` row therefore holds by only about 0.1 dB at slow_hot, which is the true margin of the circuit. The two-tone split in `doc/twotone.md` shows that the channel sets the intercept at typ and at slow_hot, where the Gm pair runs at the edge of triode, and a wider quad gained 0.67 dB there on a trial copy of the channel (`doc/failures/gm-pair-headroom-slow-hot.md`). rx_psrr takes the conversion gain as 2/pi times the LNA's RF gain and the frozen channel gain, which reads the RF gain to the Gm input about 0.5 dB above the running quads, so the rejection figures may be optimistic by about that much.
 
-Every deck finds its operating point from two guesses and one setting in the shared fixtures `benches/frontend_pins.spice` and `benches/channel_pins.spice`: the baseband gates, which with the settle switches open are held only by their deep-triode devices, start at VCM's level, gmin stepping takes threefold steps, and in the decks that run test_control in kit cells its output lines start where RST_N low puts them and every node has 1 Tohm to ground. `make opcheck` solves the operating point of every deck at the four corners and the crossings (`doc/opcheck.md`, `doc/failures/operating-point-triode-gates.md`).
+The operating points are found with one setting in the shared fixtures `benches/frontend_pins.spice` and `benches/channel_pins.spice` and one more in the decks that run test_control in kit cells. Newton's absolute current test is 1 nA, because the baseband degeneration resistor carries no dc and its current settles only to the rounding at the baseband gates, which with the settle switches open are held only by their deep-triode devices. In the kit-cell view every node also has 1 Tohm to ground, for the flops' reset stacks. `make opcheck` solves the operating point of every deck at the four corners and the crossings (`doc/opcheck.md`, `doc/failures/operating-point-triode-gates.md`).
 
 The drawn channel is 709.6 by 127.0 um (90,169 um2) with 2,189 fF of extracted wiring. It has zero errors in the kit's KLayout DRC deck and matches its schematic in LVS. Its frozen gain from the Gm gates to the baseband pins reads 19.34, 18.67 and 19.81 dB on the extraction at typ, slow_hot and fast_cold (`signoff/channel.toml`). The floorplan and matching are described in `doc/channel_layout.md`.
 

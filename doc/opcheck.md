@@ -18,6 +18,8 @@ Three decks are left out: `model_twotone.sp` runs the Verilog-A model alone, the
 
 Both passes were run on 2026-12-23 on the circuit of the README's results, with the channel from its extraction (runs `opcheck` and `opcheck_limiter` under `build/records`). The number in brackets is how many operating points the deck solves. The resized limiter was run at the four sign-off corners and on the nine whole-front-end decks that hold the limiter in the loop of an operating point, not at the crossings, because the whole target takes about 5 CPU-hours. test_mode at fast_low_hot and at fast_cold with the resized limiter were still in their transient op when the runs were stopped, and count as failed.
 
+Later the same day the fixtures changed (`abstol=1e-9` in place of the guesses and step sizes, `doc/failures/operating-point-triode-gates.md`), and only the cells marked * were run again on the new fixtures: the decks that had failed at the corners where they failed, test_mode at the four sign-off corners, a control set at typ and slow_hot, the single-channel decks at typ and slow_cold, and five decks with the resized limiter at slow_cold (runs `opA_*` under `/work/runs/op`). Every other cell is from the first pass on the earlier fixtures and was not run again. Every rerun operating point converged by Newton or by dynamic gmin stepping, with no fall back to true gmin, source stepping or a transient op.
+
 ### As designed
 
 | Deck | typ | slow_hot | slow_cold | fast_cold | fast_low_hot | slow_bcs_cold | slow_bcs_hot | fast_wcs_cold | fast_wcs_hot |
@@ -28,42 +30,42 @@ Both passes were run on 2026-12-23 on the circuit of the README's results, with 
 | headroom | gmin (2) | newton (2) | gmin (2) | gmin (2) | newton (2) | gmin (2) | gmin (2) | newton (2) | gmin (2) |
 | lo_loop | newton (3) | newton (3) | newton (3) | newton (3) | newton (3) | newton (3) | newton (3) | newton (3) | newton (3) |
 | lo_startup | newton (1) | newton (1) | newton (1) | newton (1) | newton (1) | newton (1) | newton (1) | newton (1) | newton (1) |
-| mode_change | gmin (3) | gmin (3) | gmin (3) | gmin (3) | gmin (3) | gmin (3) | gmin (3) | gmin (3) | gmin (3) |
-| model_channel_ac | newton (4) | newton (4) | gmin (4) | newton (4) | newton (4) | gmin (4) | newton (4) | newton (4) | newton (4) |
+| mode_change | gmin (3)* | gmin (3)* | gmin (3) | gmin (3) | gmin (3) | gmin (3) | gmin (3) | gmin (3) | gmin (3) |
+| model_channel_ac | newton (4)* | newton (4) | gmin (4)* | newton (4) | newton (4) | gmin (4) | newton (4) | newton (4) | newton (4) |
 | model_frontend | newton (1) | newton (1) | newton (1) | gmin (1) | newton (1) | newton (1) | newton (1) | newton (1) | newton (1) |
-| model_rf | gmin (4) | newton (4) | gmin (4) | gmin (4) | newton (4) | gmin (4) | gmin (4) | newton (4) | gmin (4) |
+| model_rf | gmin (4)* | gmin (4)* | gmin (4) | gmin (4) | newton (4) | gmin (4) | gmin (4) | newton (4) | gmin (4) |
 | model_running | newton (1) | newton (1) | newton (1) | gmin (1) | newton (1) | newton (1) | newton (1) | newton (1) | newton (1) |
 | notch | gmin (5) | newton (5) | gmin (5) | gmin (5) | newton (5) | gmin (5) | newton (5) | gmin (5) | newton (5) |
-| rx_isolation | gmin (2) | gmin (2) | gmin (2) | gmin (2) | gmin (2) | gmin (2) | gmin (2) | gmin (2) | gmin (2) |
-| rx_nf | newton (6) | newton (6) | gmin (6) | gmin (6) | gmin (6) | gmin (6) | newton (6) | newton (6) | **transient** (6) |
-| rx_psrr | gmin (6) | newton (6) | gmin (6) | gmin (6) | newton (6) | gmin (6) | gmin (6) | newton (6) | gmin (6) |
-| rx_s11 | gmin (2) | newton (2) | gmin (2) | gmin (2) | newton (2) | gmin (2) | gmin (2) | newton (2) | gmin (2) |
+| rx_isolation | gmin (2)* | gmin (2)* | gmin (2) | gmin (2) | gmin (2) | gmin (2) | gmin (2) | gmin (2) | gmin (2) |
+| rx_nf | newton (6) | newton (6) | gmin (6) | gmin (6) | gmin (6) | gmin (6) | newton (6) | newton (6) | gmin (6)* |
+| rx_psrr | gmin (6)* | gmin (6)* | gmin (6) | gmin (6) | newton (6) | gmin (6) | gmin (6) | newton (6) | gmin (6) |
+| rx_s11 | gmin (2)* | gmin (2)* | gmin (2) | gmin (2) | newton (2) | gmin (2) | gmin (2) | newton (2) | gmin (2) |
 | rx_tran | newton (1) | newton (1) | newton (1) | gmin (1) | newton (1) | newton (1) | newton (1) | newton (1) | newton (1) |
-| test_mode | gmin (4) | gmin (4) | gmin (4) | gmin (4) | **failed** | **transient** (4) | gmin (4) | **transient** (4) | gmin (4) |
+| test_mode | gmin (4)* | gmin (4)* | gmin (4)* | gmin (4)* | gmin (4)* | gmin (4)* | gmin (4) | gmin (4)* | gmin (4) |
 | twotone | newton (1) | newton (1) | newton (1) | gmin (1) | newton (1) | newton (1) | newton (1) | newton (1) | newton (1) |
-| twotone_channel | newton (1) | newton (1) | newton (1) | gmin (1) | newton (1) | newton (1) | newton (1) | newton (1) | newton (1) |
-| twotone_channel_input | newton (2) | newton (2) | gmin (2) | newton (2) | newton (2) | gmin (2) | gmin (2) | newton (2) | newton (2) |
-| twotone_frozen | newton (1) | newton (1) | gmin (1) | newton (1) | newton (1) | **transient** (1) | newton (1) | newton (1) | gmin (1) |
+| twotone_channel | newton (1)* | newton (1) | newton (1)* | gmin (1) | newton (1) | newton (1) | newton (1) | newton (1) | newton (1) |
+| twotone_channel_input | newton (2)* | newton (2) | gmin (2)* | newton (2) | newton (2) | gmin (2) | gmin (2) | newton (2) | newton (2) |
+| twotone_frozen | newton (1) | newton (1) | gmin (1) | newton (1) | newton (1) | gmin (1)* | newton (1) | newton (1) | gmin (1) |
 | twotone_gate | newton (1) | newton (1) | newton (1) | gmin (1) | newton (1) | newton (1) | newton (1) | newton (1) | newton (1) |
 | twotone_op | gmin (1) | newton (1) | gmin (1) | gmin (1) | newton (1) | gmin (1) | newton (1) | newton (1) | gmin (1) |
 | twotone_source | gmin (2) | newton (2) | gmin (2) | gmin (2) | newton (2) | gmin (2) | gmin (2) | newton (2) | gmin (2) |
-| twotone_swing | newton (1) | newton (1) | newton (1) | gmin (1) | newton (1) | newton (1) | newton (1) | newton (1) | newton (1) |
-| vcm_loop | newton (3) | newton (3) | gmin (3) | newton (3) | newton (3) | **transient** (3) | newton (3) | newton (3) | gmin (3) |
+| twotone_swing | newton (1)* | newton (1) | newton (1)* | gmin (1) | newton (1) | newton (1) | newton (1) | newton (1) | newton (1) |
+| vcm_loop | newton (3) | newton (3) | gmin (3) | newton (3) | newton (3) | gmin (3)* | newton (3) | newton (3) | gmin (3) |
 
 ### With the resized limiter
 
 | Deck | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| mode_change | gmin (3) | gmin (3) | gmin (3) | gmin (3) |
+| mode_change | gmin (3) | gmin (3) | gmin (3)* | gmin (3) |
 | model_rf | gmin (4) | newton (4) | gmin (4) | gmin (4) |
-| rx_isolation | gmin (2) | gmin (2) | gmin (2) | gmin (2) |
-| rx_nf | newton (6) | gmin (6) | **transient** (6) | gmin (6) |
-| rx_psrr | gmin (6) | newton (6) | gmin (6) | gmin (6) |
-| rx_s11 | gmin (2) | newton (2) | gmin (2) | gmin (2) |
+| rx_isolation | gmin (2) | gmin (2) | gmin (2)* | gmin (2) |
+| rx_nf | newton (6) | gmin (6) | newton (6)* | gmin (6) |
+| rx_psrr | gmin (6) | newton (6) | newton (6)* | gmin (6) |
+| rx_s11 | gmin (2) | newton (2) | newton (2)* | gmin (2) |
 | rx_tran | newton (1) | newton (1) | newton (1) | gmin (1) |
-| test_mode | gmin (4) | gmin (4) | gmin (4) | **failed** |
-| vcm_loop | newton (3) | newton (3) | gmin (3) | gmin (3) |
+| test_mode | gmin (4) | gmin (4) | gmin (4) | gmin (4)* |
+| vcm_loop | newton (3) | newton (3) | newton (3)* | gmin (3) |
 
-Every deck that CI runs converges at every sign-off corner. Outside them, gmin stepping still loses the receive-mode operating point of test_mode at three crossings, rx_nf at fast_wcs_hot, and vcm_loop and twotone_frozen at slow_bcs_cold, and with the resized limiter rx_nf at slow_cold and test_mode at fast_cold. These stand in `signoff/pending` as `operating_point_everywhere`. `make crossings` gave figures for rx_nf and vcm_loop at those crossings while the shared fixture held a trial step size (`doc/crossings.md`), which shows how small a change moves gmin stepping in or out of trouble. The cause and the aids that remain are in `doc/failures/operating-point-triode-gates.md`.
+Every deck that CI runs converged at every sign-off corner in the first pass. Every operating point that the first pass lost (test_mode at three crossings, rx_nf at fast_wcs_hot, vcm_loop and twotone_frozen at slow_bcs_cold, and with the resized limiter rx_nf at slow_cold and test_mode at fast_cold) converges on the new fixtures. The cause was Newton's current test on the baseband degeneration resistor, which rounding at the weakly held baseband gates made pass only by chance (`doc/failures/operating-point-triode-gates.md`). The whole target has not been run on the new fixtures, so `operating_point_everywhere` stays in `signoff/pending` until it has.
 
 The decks that read device parameters (headroom, twotone_op) need `--schematic` for their measurements, but their operating points are solved here on the extraction like every other deck.
