@@ -79,7 +79,7 @@ JOBS ?= 3
 CROSSINGS := slow_cold,fast_low_hot,slow_bcs_cold,slow_bcs_hot,fast_wcs_cold,fast_wcs_hot
 CROSSING_BENCHES := rx_s11 lo_startup lo_loop notch vcm_loop bias_startup rx_nf rx_tran
 
-.PHONY: twotone twotone-split compression crossings irr_samples controller-lo opcheck
+.PHONY: twotone twotone-split compression crossings irr_samples controller-lo opcheck lo-crossing
 
 # two tones at -40 and -35 dBm each at every corner, then one tone at -35 dBm at slow_hot for the floor
 # The single run waits for the pairs, so no more than two transients run at once.
@@ -113,6 +113,10 @@ twotone-split: netlists extract
 	signoff sim benches/twotone_split.toml twotone_swing --corner typ,slow_hot $(SPLIT_SLOW_HOT) --at source_dbv=-27.5 -j 2 --out $(OUT)/split_swing
 	python3 -m benches.twotone_split_summary --gate $(OUT)/split_gate \
 	  --channel $(OUT)/split_channel_typ $(OUT)/split_channel_slow_hot $(OUT)/split_channel_single --frozen $(OUT)/split_frozen
+
+# the higher quad gate at each commutation, at the four corners and both ends of the LO level
+lo-crossing: netlists
+	signoff sim benches/twotone_split.toml lo_crossing --corner $(TWOTONE_CORNERS) --at lo_peak=0.25,0.4 -j 2 --out $(OUT)/lo_crossing
 
 # Samples are left out here, so the notch and the image rejection run without mismatch.
 # Rows set for typ alone (power) are judged at every crossing too and can miss, so the

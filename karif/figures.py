@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from karif import intermod, loop, modechange, noise, notch, psrr, quadrature, sparam, startup, supply, testmode, tone
+from karif import intermod, lodrive, loop, modechange, noise, notch, psrr, quadrature, sparam, startup, supply, testmode, tone
 from karif.errors import MeasurementError
 from karif.report import emit
 from karif.settle import check_common_mode, check_differential_dc
@@ -425,6 +425,10 @@ def mode_change(*runs):
 def lo_startup(table, lo_hz=2.48e9):
     seconds = startup.startup_time(table["time"], table["v(vdd)"], table["v(out)"], 1 / lo_hz)
     return {"startup_ns": seconds * 1e9}
+
+
+def lo_crossing(table, lo_hz=2.44e9):
+    return lodrive.crossing_level(table["time"], table["v(lop)"], table["v(lon)"], 1 / lo_hz)
 
 
 def bias_startup(operating_point, ramp, tolerance=0.002):

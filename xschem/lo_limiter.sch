@@ -45,10 +45,11 @@ C {lab_pin.sym} 620 -90 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 580 -60 0 0 {name=l22 lab=X2}
 C {lab_pin.sym} 620 -30 0 0 {name=l23 lab=OUT}
 C {lab_pin.sym} 620 -60 0 0 {name=l24 lab=VDD}
-T {p/n 2, 44 ps edges at OUT} 640 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M5 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fast rise, 44 ps} 640 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M5 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l25 lab=OUT}
 C {lab_pin.sym} 580 60 0 0 {name=l26 lab=X2}
 C {lab_pin.sym} 620 90 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 620 60 0 0 {name=l28 lab=VSS}
 T {95 fF load: two 40u quad gates and 20 fF} 640 10 0 0 0.2 0.2 {}
+T {slow fall, so each quad crossing stays above 0.75 V and the Gm pair saturated at 1.08 V} 640 130 0 0 0.2 0.2 {}

@@ -1,0 +1,3 @@
+from karif.figures import lo_crossing, main
+
+main(lo_crossing, "lo_crossing.txt")
