@@ -21,9 +21,10 @@ xq2 drain lon source 0 sg13_lv_nmos w=40u l=0.13u ng=16
 xq3 drain lop source 0 sg13_lv_nmos w=40u l=0.13u ng=16
 xq4 drain lon source 0 sg13_lv_nmos w=40u l=0.13u ng=16
 
-* wire load
-cw_lop lop 0 20f
-cw_lon lon 0 20f
+* LO lines as extracted with the channel, with karif_rx's 20 fF
+cw_lop lop 0 48.3f
+cw_lon lon 0 48.3f
+cw_pair lop lon 5.2f
 
 .save v(lop) v(lon)
 

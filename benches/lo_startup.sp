@@ -25,8 +25,9 @@ edrain_b drain_b 0 vdd 0 0.695
 esource_a source_a 0 vdd 0 0.446
 esource_b source_b 0 vdd 0 0.446
 
-* estimated wire load
-cwire out 0 20f
+* LO line as extracted with the channel, with karif_rx's 20 fF
+* Its 5.2 fF to the opposite phase counts twice, since that phase swings the other way.
+cwire out 0 58.7f
 
 .save v(vdd) v(out)
 .tran 5p 160n 0 5p

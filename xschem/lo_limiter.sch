@@ -40,16 +40,16 @@ C {lab_pin.sym} 280 60 0 0 {name=l18 lab=X1}
 C {lab_pin.sym} 320 90 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 320 60 0 0 {name=l20 lab=VSS}
 T {fanout 3.3 into the output stage} 340 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -60 0 0 {name=M6 l=0.13u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -60 0 0 {name=M6 l=0.13u w=36u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -90 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 580 -60 0 0 {name=l22 lab=X2}
 C {lab_pin.sym} 620 -30 0 0 {name=l23 lab=OUT}
 C {lab_pin.sym} 620 -60 0 0 {name=l24 lab=VDD}
-T {fast rise, 44 ps} 640 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M5 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fast rise into the quad gates and 53 fF of extracted line} 640 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M5 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l25 lab=OUT}
 C {lab_pin.sym} 580 60 0 0 {name=l26 lab=X2}
 C {lab_pin.sym} 620 90 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 620 60 0 0 {name=l28 lab=VSS}
-T {95 fF load: two 40u quad gates and 20 fF} 640 10 0 0 0.2 0.2 {}
-T {slow fall, so each quad crossing stays above 0.75 V and the Gm pair saturated at 1.08 V} 640 130 0 0 0.2 0.2 {}
+T {two 40u quad gates and 53 fF} 640 10 0 0 0.2 0.2 {}
+T {slow fall at 2/9 of the pull-up, so each quad crossing stays near 0.8 V and the Gm pair saturated at 1.08 V, while the output still falls below 10% of VDD at 2.48 GHz}  640 130 0 0 0.2 0.2 {}

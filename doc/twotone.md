@@ -22,16 +22,29 @@ An earlier run on the schematic before the channel was drawn (estimated wire loa
 
 `make twotone` runs typ, slow_hot, slow_cold and fast_cold at -40 and -35 dBm per tone (eight transients), then one tone at -35 dBm at slow_hot, the worst corner, for the floor. `benches/twotone_summary.py` prints for each corner its intercept at both levels, the slope of each product and the spread, the floor below the products at slow_hot, and over all corners the worst intercept, the slope farthest from 3 and the worst corner's name. It fails unless every corner has both levels and exactly one one-tone run is found.
 
-It was run on 2026-12-23 on the circuit of the README's results (channel extracted, other blocks from their schematics), with the pairs four at a time and the one-tone run beside them (runs `twotone_pair` and `twotone_single` under `build/records`). Each intercept is the worse of I and Q and of the two products, with the pin level of each tone.
+It was run twice on 2026-12-23, with the channel extracted and the other blocks from their schematics. The first run was on the circuit before the limiter change below (runs `twotone_pair` and `twotone_single` under `build/records`), the second with the limiter's pull-down at 5u (runs `tt5_pair` and `tt5_single`, pairs four at a time). The second run used the shared fixture as it stood before abstol went to 1 nA (`doc/failures/operating-point-triode-gates.md`), which moves the typ gain of rx_tran by 0.0002 dB. Each intercept is the worse of I and Q and of the two products, with the pin level of each tone.
 
-| Corner | Input per tone | IIP3 | Input per tone | IIP3 | IM3 slope, 0.8 / 1.4 MHz |
-|---|---|---|---|---|---|
-| typ | -39.74 dBm | -17.53 dBm | -34.74 dBm | -17.61 dBm | 2.97 / 2.98 |
-| slow_hot | -39.84 dBm | -19.99 dBm | -34.84 dBm | -19.51 dBm | 2.71 / 2.71 |
-| slow_cold | -39.94 dBm | -18.34 dBm | -34.94 dBm | -18.60 dBm | 3.02 / 3.03 |
-| fast_cold | -39.55 dBm | -17.29 dBm | -34.55 dBm | -17.28 dBm | 2.93 / 2.95 |
+| Corner | Input per tone | IIP3 before | IIP3 now | Input per tone | IIP3 before | IIP3 now | IM3 slope now, 0.8 / 1.4 MHz |
+|---|---|---|---|---|---|---|---|
+| typ | -39.74 dBm | -17.53 dBm | -17.48 dBm | -34.74 dBm | -17.61 dBm | -17.52 dBm | 2.95 / 2.95 |
+| slow_hot | -39.84 dBm | -19.99 dBm | -18.50 dBm | -34.84 dBm | -19.51 dBm | -18.59 dBm | 2.95 / 2.96 |
+| slow_cold | -39.94 dBm | -18.34 dBm | -18.04 dBm | -34.94 dBm | -18.60 dBm | -18.11 dBm | 2.96 / 2.96 |
+| fast_cold | -39.55 dBm | -17.29 dBm | -17.47 dBm | -34.55 dBm | -17.28 dBm | -17.53 dBm | 2.96 / 2.96 |
 
-The one tone at slow_hot leaves the product bins 56.5 dB below the two-tone products at -35 dBm, so the floor costs nothing. At slow_hot the products rise only 2.71 dB for each dB, and the intercept moves 0.48 dB between the levels, because the Gm pair slips in and out of triode there and adds terms above the third order (see below). The worst intercept is -19.99 dBm at slow_hot, 0.01 dB inside the specification's limit, and slow_hot misses the project's -18 dBm aim by 2 dB. The other three corners meet the aim.
+Before the change the products at slow_hot rose only 2.71 dB for each dB and the intercept moved 0.48 dB between the levels, because the Gm pair slipped in and out of triode there and added terms above the third order (see below). The one tone at slow_hot left the product bins 56.5 dB below the two-tone products at -35 dBm. Now every corner rises 2.95 to 2.96 dB for each dB, and the two levels agree within 0.1 dB. The worst intercept is -18.50 dBm at slow_hot, 1.5 dB inside the specification's limit. slow_hot misses the project's -18 dBm aim by 0.5 dB and slow_cold by 0.04 dB, while typ and fast_cold meet it. The one tone at -35 dBm at slow_hot (run `tt5_single`) leaves -103.85 and -109.60 dBV in the product bins, 54.6 dB below the two-tone products, so the floor costs nothing.
+
+## The LO crossing level
+
+The limiter drove each quad gate rail to rail with equal rising and falling edges, so the two gates of a pair crossed near mid-supply and the quad's common source fell towards ground at every commutation (see "Operating points and swings" below). The output stage's pull-down is now 5u against 24u of pull-up. Its rising edge stays fast and its falling edge is slow, so the opposite phase is already high when a gate falls, and the higher of the two gates never drops below 0.76 V.
+
+| Corner | Crossing, 12u pull-down, LO 0.25 / 0.4 V | Crossing, 5u pull-down, LO 0.25 / 0.4 V |
+|---|---|---|
+| typ | 0.55 / 0.57 V | 0.82 / 0.83 V |
+| slow_hot | 0.51 / 0.54 V | 0.78 / 0.79 V |
+| slow_cold | 0.49 / 0.52 V | 0.76 / 0.77 V |
+| fast_cold | 0.52 / 0.55 V | 0.85 / 0.88 V |
+
+These come from `benches/lo_crossing.sp` (`make lo-crossing`, runs `lox_design` and `lox_m5`), two limiters at the LO's 90 and 270 degree phases driving the four quad devices of one mixer held at their frozen dc levels. The crossing is the lowest value of the higher gate over the last ten LO cycles (`karif/lodrive.py`). The output still swings from below 0 V to above VDD at every corner. The choice of 5u and the channel-alone runs behind it are in `doc/failures/gm-pair-headroom-slow-hot.md`, attempt 5.
 
 ## Where the products come from
 
@@ -134,4 +147,4 @@ The rest of the way to -18 dBm must come from the Gm pair's source. Its tail kee
 
 ### Not run
 
-The split was run at typ and slow_hot only. Its runs were made one bench at a time with the settings that `make twotone-split` holds (except the frozen runs' 20 ps step, where the target now takes 10 ps), into run folders named in the tables above (the target itself gathers them into fewer folders), and the summary was run over those folders. The source impedance comes from .ac runs with the quads frozen. The trial quad was run at the -35 dBm level only, with the limiters as drawn, and not in the whole front end, so the typ loss may partly be the limiters' slower edges. The switch and LNA were run at 10 ps at one corner and level only, and not at reltol 1e-4. The tail change was not simulated. The four-corner `make twotone` was not run on the present design.
+The split was run at typ and slow_hot only. Its runs were made one bench at a time with the settings that `make twotone-split` holds (except the frozen runs' 20 ps step, where the target now takes 10 ps), into run folders named in the tables above (the target itself gathers them into fewer folders), and the summary was run over those folders. The source impedance comes from .ac runs with the quads frozen. The trial quad was run at the -35 dBm level only, with the limiters as drawn, and not in the whole front end, so the typ loss may partly be the limiters' slower edges. The switch and LNA were run at 10 ps at one corner and level only, and not at reltol 1e-4. The tail change was not simulated. The split was not rerun after the limiter change.
