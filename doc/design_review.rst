@@ -17,6 +17,8 @@ slip itself and none in what the split deck measures; the parameter order it ask
 next steps (the LO path made complementary and drawn, the reset hand-over, and the low-gain mode) against the
 built netlists, and each is listed with the later work that will cover it. Case 34 comes from a transistor
 two-tone at slow_hot, which the records had never run, set against the model that judges the ``iip3`` row.
+Cases 35 to 37 come from a reading of the limiter change that raised the quad's crossing level (a narrower
+pull-down in the output stage), backed by small decks of the limiters alone on the extracted LO load.
 
 .. list-table::
    :header-rows: 1
@@ -360,3 +362,30 @@ two-tone at slow_hot, which the records had never run, set against the model tha
      - ``model`` at every corner (runs ``run_typ2``, ``run_slow_hot2``, ``run_slow_cold2``,
        ``run_fast_cold2``: -17.40, -19.93, -18.06 and -16.77 dBm); ``make twotone`` at the four corners
        (runs ``twotone_pair`` and ``twotone_single``); the transistor margin stays a listed aim
+   * - 35
+     - The start-up bench loaded each limiter with two quad gates and 20 fF, while the extracted channel adds
+       about 33 fF more to each LO line, 5.2 fF of it to the opposite phase. With the pull-down cut to 5u,
+       two limiters in antiphase on the extracted load at slow_hot, 0.25 V of LO and 2.48 GHz bottom out
+       at 11.5% of VDD, and the start-up measurement refuses the run, while the bench's own load still
+       passed at -4 mV.
+     - high
+     - Output stage at 36u over 8u, sized on the extracted load, which swings below 2% of VDD there. The
+       start-up and crossing benches now carry the extracted line (``doc/failures/limiter-line-load.md``).
+     - ``lo_startup`` at every corner in CI (37.1 ns worst at slow_hot, run ``lo_final``) and at the
+       crossings (run ``lo_final_x``); review runs ``startup_pair`` and ``lim2/sp``
+   * - 36
+     - On the extracted load at slow_hot, a 24u pull-up leaves only 5.5u to 6u of pull-down that both swings
+       below 10% of VDD at start-up and crosses above 0.75 V (5u: 11.5% of VDD; 6u: 0.743 V; 7u: 0.686 V),
+       with no room for line-load error, mismatch or a later resize.
+     - medium
+     - The pull-up grew to 36u, where 7.5u to 8u of pull-down gives 1.8 to 3.8% of VDD and 0.78 to 0.81 V.
+       The crossing level is a record (``make lo-crossing``), not a row.
+     - Review run ``lim2/iq_*`` and ``lim2/sp8``; ``make lo-crossing`` (run ``lox_final``)
+   * - 37
+     - The plan's LO path ties each pair by cross-coupled inverters so that the two phases switch together,
+       which pulls the crossing back toward mid-supply and would undo the crossing level. Not shown by a
+       run, since that cell is not built.
+     - medium
+     - The coupling of ``lo_driver`` must keep the crossing, for example by coupling ahead of the asymmetric
+       output stage, and its row set must include the crossing level on the extracted line.
+     - Not built yet (the LO path). To be covered by ``lo_crossing`` on ``lo_driver``

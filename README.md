@@ -20,31 +20,31 @@ The channel (mixer, notch and baseband stage) is drawn in Magic by `layout/chann
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of main (commit 19f9faf, 2026-12-23), which ran `signoff run signoff/channel.toml` and `signoff run signoff/karif.toml` over the four corners of the specification. Every row passed, every planted fault was caught, and both ended in SIGNOFF PASS. In every deck the channel is its Magic extraction, with the parallel fingers merged back into kit devices and every wiring capacitance kept (`doc/failures/extracted-finger-devices.md`). The switch, LNA, limiters and bias are schematics. test_control is its synthesised netlist of kit cells in the decks that select or change the mode, and the decks that stay in receive mode take its lines from five inverters (`doc/failures/transient-logic-cost.md`). The noise figure is an estimate from `.noise`, as the specification defines it. The datasheet (`doc/datasheet.md`) gives every row at every corner.
+The figures below come from `.ci/run` on a clean clone of main (commit 7146fc9, 2026-12-23), which ran `signoff run signoff/channel.toml` and `signoff run signoff/karif.toml` over the four corners of the specification. Every row passed, every planted fault was caught, and both ended in SIGNOFF PASS. In every deck the channel is its Magic extraction, with the parallel fingers merged back into kit devices and every wiring capacitance kept (`doc/failures/extracted-finger-devices.md`). The switch, LNA, limiters and bias are schematics. test_control is its synthesised netlist of kit cells in the decks that select or change the mode, and the decks that stay in receive mode take its lines from five inverters (`doc/failures/transient-logic-cost.md`). The noise figure is an estimate from `.noise`, as the specification defines it. The datasheet (`doc/datasheet.md`) gives every row at every corner.
 
 | Row | Limit | Worst over corners | Where | Source | Status |
 |---|---|---|---|---|---|
-| Noise figure at 1 MHz, double sideband (estimate) | at most 7 dB | 5.72 dB (4.61 dB at typ) | slow_hot | transistors | met |
+| Noise figure at 1 MHz, double sideband (estimate) | at most 7 dB | 5.71 dB (4.61 dB at typ) | slow_hot | transistors | met |
 | S11, 2.40 to 2.48 GHz | at most -10 dB | -20.0 dB | fast_cold | transistors | met |
-| Conversion gain at 1 MHz | at least 24 dB | 28.07 dB (30.24 dB at typ) | slow_hot | transistors | met |
-| Conversion gain, stretch | at least 30 dB | 28.07 dB | slow_hot | transistors | missed (stretch) |
-| In-channel IIP3 | at least -20 dBm | -19.93 dBm (-17.40 dBm at typ) | slow_hot | model | met |
+| Conversion gain at 1 MHz | at least 24 dB | 28.72 dB (30.32 dB at typ) | slow_hot | transistors | met |
+| Conversion gain, stretch | at least 30 dB | 28.72 dB | slow_hot | transistors | missed (stretch) |
+| In-channel IIP3 | at least -20 dBm | -18.43 dBm (-17.34 dBm at typ) | slow_hot | model | met |
 | DC notch corner, 20 mismatch samples at each corner | 2 to 11 kHz | 3.71 kHz (3.71 to 5.80 kHz) | slow_hot | transistors | met |
 | Supply ripple rejection at 1 MHz, 8 mismatch samples | at least 35 dB | 51.0 dB | typ | transistors | met |
 | Supply ripple rejection at 1 MHz, every corner | at least 35 dB | 49.0 dB | slow_cold | transistors | met |
-| Power | at most 18 mW at typ | 14.6 mW | typ | transistors | met |
+| Power | at most 18 mW at typ | 14.8 mW | typ | transistors | met |
 | Test-mode isolation at 2.45 GHz, stretch | at least 25 dB | 29.8 dB | fast_cold | transistors | met (stretch) |
-| Image rejection of an upper-sideband tone, typ | at least 25 dB | 91.7 dB | typ | transistors | met |
-| Image rejection, every corner | at least 25 dB | 82.7 dB | fast_cold | transistors | met |
-| LO limiter start-up after the supply ramp | at most 100 ns | 20.6 ns | slow_hot | transistors | met |
+| Image rejection of an upper-sideband tone, typ | at least 25 dB | 94.1 dB | typ | transistors | met |
+| Image rejection, every corner | at least 25 dB | 94.1 dB | typ | transistors | met |
+| LO limiter start-up after the supply ramp | at most 100 ns | 37.1 ns | slow_hot | transistors | met |
 | LO limiter self-bias loop phase margin | at least 45 deg | 81.1 deg | slow_cold | transistors | met |
-| Model against transistors, conversion gain at 1 MHz | at most 1 dB | 0.058 dB | slow_hot | model and transistors | met |
+| Model against transistors, conversion gain at 1 MHz | at most 1 dB | 0.057 dB | slow_hot | model and transistors | met |
 | test_control bench, reset test, routing violations | 0 each | 0, 0, 0 | one run | RTL, gates, routed block | met |
 | test_control setup slack, slow and fast, 5% derate | at least 0 ns | 19.78 ns, 21.36 ns | one run | routed block | met |
 | test_control hold slack, slow and fast, 5% derate | at least 0 ns | 0.561 ns, 0.116 ns | one run | routed block | met |
 | VCM follower loop phase margin (own row) | at least 45 deg | 76.8 deg | typ | transistors | met |
 | Bias start-up after the supply ramp (own row) | at most 2000 ns | 1398 ns | slow_cold | transistors | met |
-| Image rejection, 8 mismatch samples at typ (own row) | at least 25 dB | 28.6 dB | typ sample 6 | transistors | met |
+| Image rejection, 8 mismatch samples at typ (own row) | at least 25 dB | 28.4 dB | typ sample 6 | transistors | met |
 | Test mode against receive mode, notch corner (own row) | at most 0.2% | 0.0093% | slow_cold | transistors | met |
 | Test mode against receive mode, gain at 1 MHz (own row) | at most 0.03 dB | 0.0012 dB | fast_cold | transistors | met |
 | Baseband gates at each settle release after a mode change (own row) | at most 20 mV from VCM | 0.46 mV | slow_hot | transistors, logic in kit cells | met |
@@ -53,7 +53,7 @@ The figures below come from `.ci/run` on a clean clone of main (commit 19f9faf, 
 
 The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and fast_cold (ff, 1.32 V, -20 C), with the resistor and capacitor corners that match. The input switch adds 0.074 to the noise factor at typ and 0.118 at slow_hot (bench rx_nf, figure `switch_noise_factor`).
 
-The model (`model/karif_rx.va`, `doc/model.md`) takes every parameter from block runs at the same corner. Its RF gain and its third-order terms come from a short transient of the whole front end with both quads running (the LNA's product at RF, and the compression of the Gm stage with its quad and of the baseband stage), so it now reads within 0.06 dB of the transistors' conversion gain and within 0.5 dB of the transistor two-tone at typ and slow_hot. The earlier model, whose only third-order terms came from frozen block runs, read -16.5 dBm at slow_hot where the transistors read -19.99 dBm (`doc/design_review.rst`, case 34). The `iip3` row therefore holds by only about 0.1 dB at slow_hot, which is the true margin of the circuit. The two-tone split in `doc/twotone.md` shows that the channel sets the intercept at typ and at slow_hot, where the Gm pair runs at the edge of triode, and a wider quad gained 0.67 dB there on a trial copy of the channel (`doc/failures/gm-pair-headroom-slow-hot.md`). rx_psrr takes the conversion gain as 2/pi times the LNA's RF gain and the frozen channel gain, which reads the RF gain to the Gm input about 0.5 dB above the running quads, so the rejection figures may be optimistic by about that much.
+The model (`model/karif_rx.va`, `doc/model.md`) takes every parameter from block runs at the same corner. Its RF gain and its third-order terms come from a short transient of the whole front end with both quads running (the LNA's product at RF, and the compression of the Gm stage with its quad and of the baseband stage), so it reads within 0.06 dB of the transistors' conversion gain and within 0.5 dB of the transistor two-tone at typ and slow_hot. The earlier model, whose only third-order terms came from frozen block runs, read -16.5 dBm at slow_hot where the transistors read -19.99 dBm (`doc/design_review.rst`, case 34). The two-tone split in `doc/twotone.md` showed that the channel set the intercept, with the Gm pair dropping into triode at slow_hot each time the two quad gates of a pair crossed near mid-supply. Each limiter's output stage now has a slow falling edge (36u of pull-up over 8u of pull-down), so the opposite phase is already high when a gate falls and the gates cross at 0.78 to 0.88 V. That took the transistor intercept at slow_hot from -19.99 to -18.23 dBm at -40 dBm per tone (`make twotone` at slow_hot, run `tt6_sh`) and the conversion gain there from 28.07 to 28.72 dB, while typ moved by under 0.1 dB (`doc/failures/gm-pair-headroom-slow-hot.md`, attempt 5). The project's aim of -18 dBm at every corner is still missed at slow_hot and, by 0.04 dB, at slow_cold. rx_psrr takes the conversion gain as 2/pi times the LNA's RF gain and the frozen channel gain, which reads the RF gain to the Gm input about 0.5 dB above the running quads, so the rejection figures may be optimistic by about that much.
 
 The operating points are found with one setting in the shared fixtures `benches/frontend_pins.spice` and `benches/channel_pins.spice` and one more in the decks that run test_control in kit cells. Newton's absolute current test is 1 nA, because the baseband degeneration resistor carries no dc and its current settles only to the rounding at the baseband gates, which with the settle switches open are held only by their deep-triode devices. In the kit-cell view every node also has 1 Tohm to ground, for the flops' reset stacks. `make opcheck` solves the operating point of every deck at the four corners and the crossings (`doc/opcheck.md`, `doc/failures/operating-point-triode-gates.md`).
 
@@ -117,4 +117,4 @@ Netlists are built from the schematics into `build/`, which is never committed.
 
 ## CPU time
 
-`.ci/run` on a clean clone of commit 19f9faf took 1,445 s (24 min) of wall time on an 8-core machine, inside the 30-minute aim. `signoff run signoff/karif.toml` spent 1,317 s on the rows and 13 s on its three planted faults, which aim at the short s11 and control_bench rows. The twelve rx_tran transients (four corners and the eight mismatch samples of `irr_mismatch`) take about 7 CPU-minutes each, and the model bench 12 to 14 CPU-minutes a corner, 7 of them in its comparison transient, which runs beside the block runs. rx_tran runs at reltol 1e-3, three times faster than at 1e-4, for a gain 0.13 dB lower at typ. An earlier fault aimed at the model bench took 990 s alone (`doc/failures/ci-time.md`).
+`.ci/run` on a clean clone of commit 7146fc9 took 1,322 s (22 min) of wall time on an 8-core machine, inside the 30-minute aim. `signoff run signoff/karif.toml` spent 1,191 s on the rows and 14 s on its three planted faults, which aim at the short s11 and control_bench rows. The twelve rx_tran transients (four corners and the eight mismatch samples of `irr_mismatch`) take about 7 CPU-minutes each, and the model bench 12 to 14 CPU-minutes a corner, 7 of them in its comparison transient, which runs beside the block runs. rx_tran runs at reltol 1e-3, three times faster than at 1e-4, for a gain 0.13 dB lower at typ. An earlier fault aimed at the model bench took 990 s alone (`doc/failures/ci-time.md`).

@@ -93,6 +93,19 @@ The transistor intercepts come from the two-tone of the whole front end (`make t
 
 The model is now within 0.25 dB of the transistors at typ, slow_cold and slow_hot at -40 dBm, and 0.42 dB below them at slow_hot at -35 dBm, where the transistors' intercept rises with drive. At fast_cold it barely moved and stays 0.5 dB optimistic, which the stage readings do not explain yet. The model before had only the frozen Gm stage and baseband stage terms. The `iip3` row takes the model's worse level. At slow_hot that is now -19.93 dBm against the row's -20 dBm, a margin of 0.07 dB, where the transistors read -19.99 dBm at -40 dBm per tone.
 
+### After the limiter change
+
+The limiter's output stage changed to 36u over 8u, which raises the level at which the quad gates cross (`doc/failures/gm-pair-headroom-slow-hot.md`, attempt 5). The model bench in `.ci/run` on a clean clone of commit 7146fc9 read the figures below, with no change to the model or its fit. The transistor intercepts are the two-tone record `tt6_sh` at slow_hot on the same design, and `tt5_pair` at the other corners, which ran an intermediate 24u over 5u stage (`doc/twotone.md`).
+
+| Corner | Model gain (model) | gain_error_db | Model IIP3 at -40 / -35 dBm (model) | Transistors at -40 / -35 dBm |
+|---|---|---|---|---|
+| typ | 30.33 dB | 0.014 dB | -17.34 / -17.33 dBm | -17.48 / -17.52 dBm (intermediate stage) |
+| slow_hot | 28.72 dB | 0.057 dB | -18.41 / -18.43 dBm | -18.23 / -18.33 dBm |
+| slow_cold | 30.00 dB | 0.053 dB | -18.03 / -18.04 dBm | -18.04 / -18.11 dBm (intermediate stage) |
+| fast_cold | 31.29 dB | 0.012 dB | -17.06 / -17.05 dBm | -17.47 / -17.53 dBm (intermediate stage) |
+
+At slow_hot the model now reads 0.18 dB below the transistors at -40 dBm and 0.10 dB below at -35 dBm, so the row judged on the model is a little pessimistic there. At fast_cold it stays about 0.4 dB optimistic, as before.
+
 ### Stage by stage
 
 The fitted cubics at typ (run `run_typ2`, channel I) and slow_hot (run `run_slow_hot2`, channel I), each referred to its own stage input:

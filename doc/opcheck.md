@@ -20,6 +20,8 @@ Both passes were run on 2026-12-23 on the circuit of the README's results, with 
 
 Later the same day the fixtures changed (`abstol=1e-9` in place of the guesses and step sizes, `doc/failures/operating-point-triode-gates.md`), and only the cells marked * were run again on the new fixtures: the decks that had failed at the corners where they failed, test_mode at the four sign-off corners, a control set at typ and slow_hot, the single-channel decks at typ and slow_cold, and five decks with the resized limiter at slow_cold (runs `opA_*` under `/work/runs/op`). Every other cell is from the first pass on the earlier fixtures and was not run again. Every rerun operating point converged by Newton or by dynamic gmin stepping, with no fall back to true gmin, source stepping or a transient op.
 
+The limiter's output stage then changed twice (24u over 5u, then 36u over 8u, `doc/failures/limiter-line-load.md`). On the final stage the decks and corners that had been lost were run once more: test_mode at fast_low_hot, slow_bcs_cold and fast_wcs_cold (run `opf_test_mode`), rx_nf, vcm_loop and twotone_frozen at fast_wcs_hot and slow_bcs_cold (run `opf_rest`), and rx_nf and test_mode with the resized limiter at slow_cold and fast_cold (run `opf_limiter`). Every one converged, by Newton for rx_nf with the resized limiter at slow_cold and by dynamic gmin stepping elsewhere. The four sign-off corners of every CI deck converged in the CI run of commit 7146fc9. The tables below were not rerun on the final stage.
+
 ### As designed
 
 | Deck | typ | slow_hot | slow_cold | fast_cold | fast_low_hot | slow_bcs_cold | slow_bcs_hot | fast_wcs_cold | fast_wcs_hot |

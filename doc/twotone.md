@@ -22,7 +22,7 @@ An earlier run on the schematic before the channel was drawn (estimated wire loa
 
 `make twotone` runs typ, slow_hot, slow_cold and fast_cold at -40 and -35 dBm per tone (eight transients), then one tone at -35 dBm at slow_hot, the worst corner, for the floor. `benches/twotone_summary.py` prints for each corner its intercept at both levels, the slope of each product and the spread, the floor below the products at slow_hot, and over all corners the worst intercept, the slope farthest from 3 and the worst corner's name. It fails unless every corner has both levels and exactly one one-tone run is found.
 
-It was run twice on 2026-12-23, with the channel extracted and the other blocks from their schematics. The first run was on the circuit before the limiter change below (runs `twotone_pair` and `twotone_single` under `build/records`), the second with the limiter's pull-down at 5u (runs `tt5_pair` and `tt5_single`, pairs four at a time). The second run used the shared fixture as it stood before abstol went to 1 nA (`doc/failures/operating-point-triode-gates.md`), which moves the typ gain of rx_tran by 0.0002 dB. Each intercept is the worse of I and Q and of the two products, with the pin level of each tone.
+It was run twice on 2026-12-23, with the channel extracted and the other blocks from their schematics. The first run was on the circuit before the limiter change below (runs `twotone_pair` and `twotone_single` under `build/records`), the second after the limiter change below (runs `tt5_pair` and `tt5_single`, pairs four at a time). The second run, with an intermediate output stage of 24u over 5u in the limiter (see below), used the shared fixture as it stood before abstol went to 1 nA (`doc/failures/operating-point-triode-gates.md`), which moves the typ gain of rx_tran by 0.0002 dB. Each intercept is the worse of I and Q and of the two products, with the pin level of each tone.
 
 | Corner | Input per tone | IIP3 before | IIP3 now | Input per tone | IIP3 before | IIP3 now | IM3 slope now, 0.8 / 1.4 MHz |
 |---|---|---|---|---|---|---|---|
@@ -35,16 +35,16 @@ Before the change the products at slow_hot rose only 2.71 dB for each dB and the
 
 ## The LO crossing level
 
-The limiter drove each quad gate rail to rail with equal rising and falling edges, so the two gates of a pair crossed near mid-supply and the quad's common source fell towards ground at every commutation (see "Operating points and swings" below). The output stage's pull-down is now 5u against 24u of pull-up. Its rising edge stays fast and its falling edge is slow, so the opposite phase is already high when a gate falls, and the higher of the two gates never drops below 0.76 V.
+The limiter drove each quad gate rail to rail with equal rising and falling edges, so the two gates of a pair crossed near mid-supply and the quad's common source fell towards ground at every commutation (see "Operating points and swings" below). The output stage is now 36u of pull-up over 8u of pull-down. Its rising edge stays fast and its falling edge is slow, so the opposite phase is already high when a gate falls, and the higher of the two gates never drops below 0.78 V.
 
-| Corner | Crossing, 12u pull-down, LO 0.25 / 0.4 V | Crossing, 5u pull-down, LO 0.25 / 0.4 V |
+| Corner | Crossing, 24u over 12u, LO 0.25 / 0.4 V | Crossing, 36u over 8u, LO 0.25 / 0.4 V |
 |---|---|---|
-| typ | 0.55 / 0.57 V | 0.82 / 0.83 V |
-| slow_hot | 0.51 / 0.54 V | 0.78 / 0.79 V |
-| slow_cold | 0.49 / 0.52 V | 0.76 / 0.77 V |
+| typ | 0.55 / 0.57 V | 0.83 / 0.85 V |
+| slow_hot | 0.51 / 0.54 V | 0.80 / 0.82 V |
+| slow_cold | 0.49 / 0.52 V | 0.78 / 0.80 V |
 | fast_cold | 0.52 / 0.55 V | 0.85 / 0.88 V |
 
-These come from `benches/lo_crossing.sp` (`make lo-crossing`, runs `lox_design` and `lox_m5`), two limiters at the LO's 90 and 270 degree phases driving the four quad devices of one mixer held at their frozen dc levels. The crossing is the lowest value of the higher gate over the last ten LO cycles (`karif/lodrive.py`). The output still swings from below 0 V to above VDD at every corner. The choice of 5u and the channel-alone runs behind it are in `doc/failures/gm-pair-headroom-slow-hot.md`, attempt 5.
+These come from `benches/lo_crossing.sp` (`make lo-crossing`), two limiters at the LO's 90 and 270 degree phases driving the four quad devices of one mixer held at their frozen dc levels. The crossing is the lowest value of the higher gate over the last ten LO cycles (`karif/lodrive.py`). The old stage was run with 20 fF of wire on each line (run `lox_design`), the new one with the extracted LO line, 48.3 fF to ground and 5.2 fF between the phases (run `lox_final`). The output still swings from below 0 V to above VDD at every corner. The four-corner table above was run with an intermediate 24u over 5u stage, which crossed at 0.76 to 0.88 V on the lighter load but did not swing rail to rail on the extracted line at slow_hot (`doc/failures/limiter-line-load.md`). The design's own stage was run at slow_hot only (run `tt6_sh`, on the fixture with abstol at 1 nA): -18.23 dBm at -39.84 dBm per tone and -18.33 dBm at -34.84 dBm, with both products rising 2.96 dB for each dB. The full swing of the heavier stage gains 0.27 dB there over the intermediate one. typ, slow_cold and fast_cold were not rerun with it, and the model bench in CI (`doc/model.md`) reads -17.34, -18.04 and -17.06 dBm there against -18.43 dBm at slow_hot. The choice of sizes and the channel-alone runs behind it are in `doc/failures/gm-pair-headroom-slow-hot.md`, attempt 5.
 
 ## Where the products come from
 

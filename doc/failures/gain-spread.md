@@ -9,3 +9,5 @@ We split slow_hot against typ with the frozen gains of bench rx_nf in the same r
 More gain at every corner is not a cure, since the in-channel IIP3 row is set at the output and the two-tone run keeps about 3 dB of margin at typ. The row stays a missed stretch goal with 27.97 dB at slow_hot. A second attempt would feed the quad a faster edge at slow_hot and scale the mixer current with temperature.
 
 With the channel simulated from its extraction and Ld retuned to 5.1 nH, the CI run on a clean clone read 30.23 dB at typ, 28.07 dB at slow_hot, 29.89 dB at slow_cold and 31.20 dB at fast_cold, the same 3.1 dB spread.
+
+Attempt 2 came with the limiter change that raised the quad's crossing level (`doc/failures/gm-pair-headroom-slow-hot.md`, attempt 5), since the Gm pair no longer drops into triode at each LO crossing at slow_hot. The CI run on a clean clone of commit 7146fc9 read 30.32 dB at typ, 28.72 dB at slow_hot, 30.00 dB at slow_cold and 31.29 dB at fast_cold. slow_hot gained 0.65 dB and the spread between corners fell from 3.13 to 2.57 dB, against the aim of 1.5 dB. The row stays a missed stretch goal with 28.72 dB at slow_hot.

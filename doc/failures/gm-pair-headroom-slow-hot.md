@@ -34,15 +34,15 @@ The same crossing can be had from the edges alone. With the pull-down of the out
 | 6u | -18.31 dBm | 12.19 dB | -17.28 dBm | 13.82 dB | -11.33 dBV |
 | 4u | -17.76 dBm | 12.15 dB | -17.24 dBm | 13.75 dB | -11.33 dBV |
 
-At 4u the output no longer falls below 10% of VDD at slow_hot with 2.48 GHz and 0.25 V of LO (0.13 V against 0.108 V), which the start-up row requires in every cycle, so the design takes 5u, which reaches 0.03 V there. Weakening the first buffer instead, to delay the fall, left the output stuck near 0.35 V at slow_hot (scratch runs of the limiter alone) and was dropped.
+At 4u the output no longer falls below 10% of VDD at slow_hot with 2.48 GHz and 0.25 V of LO (0.13 V against 0.108 V), which the start-up row requires in every cycle, so we took 5u first, which reaches 0.03 V there on the limiter alone with 95 fF of load. Weakening the first buffer instead, to delay the fall, left the output stuck near 0.35 V at slow_hot (scratch runs of the limiter alone) and was dropped.
 
-With 5u the pair crosses at 0.76 to 0.88 V at every corner (run `lo_crossing`), and the whole front end (`make twotone`, runs `twotone_pair` and `twotone_single` of the record in `doc/twotone.md`) reads the intercepts below. The start-up and loop rows still hold at the crossings (run `lo_crossings`, 22.6 ns worst start-up at slow_cold, 78.8 deg worst margin at slow_bcs_cold), and eight mismatch samples at typ read 28.5 dB worst image rejection against 28.6 dB before (run `irr5`).
+With 5u the pair crossed at 0.76 to 0.88 V at every corner on the start-up bench's load (run `lox_m5`), and the whole front end (`make twotone`, runs `tt5_pair` and `tt5_single`, recorded in `doc/twotone.md`) read the intercepts below. Eight mismatch samples at typ read 28.5 dB worst image rejection against 28.6 dB before (run `irr5`). The extracted LO line is heavier than that bench, and on it the 5u stage no longer swung below 10% of VDD at slow_hot (`doc/failures/limiter-line-load.md`). The design therefore has 36u over 8u, which crosses at 0.78 to 0.88 V on the extracted line (run `lox_final`) and swings below 2% of VDD at start-up. Its whole-front-end figure at slow_hot is in the last column.
 
-| Corner | Before, -40 and -35 dBm per tone | Pull-down at 5u, -40 and -35 dBm per tone |
-|---|---|---|
-| typ | -17.53 and -17.61 dBm | -17.48 and -17.52 dBm |
-| slow_hot | -19.99 and -19.51 dBm | -18.50 and -18.59 dBm |
-| slow_cold | -18.34 and -18.60 dBm | -18.04 and -18.11 dBm |
-| fast_cold | -17.29 and -17.28 dBm | -17.47 and -17.53 dBm |
+| Corner | Before, -40 and -35 dBm per tone | 24u over 5u, -40 and -35 dBm per tone | 36u over 8u (design), -40 and -35 dBm per tone |
+|---|---|---|---|
+| typ | -17.53 and -17.61 dBm | -17.48 and -17.52 dBm | not run |
+| slow_hot | -19.99 and -19.51 dBm | -18.50 and -18.59 dBm | -18.23 and -18.33 dBm (run `tt6_sh`) |
+| slow_cold | -18.34 and -18.60 dBm | -18.04 and -18.11 dBm | not run |
+| fast_cold | -17.29 and -17.28 dBm | -17.47 and -17.53 dBm | not run |
 
-The aim of -18 dBm at every corner is still missed, by 0.5 dB at slow_hot and by 0.04 dB at slow_cold, and fast_cold gives up 0.2 dB. The rest must come from the Gm pair's own headroom (a wider quad with the limiter buffers to drive it, or a tail at a lower Vdsat), which needs the drawn channel to change. That stays in `signoff/pending` with the figure above.
+The aim of -18 dBm at every corner is still missed, by 0.23 dB at slow_hot and, with the intermediate stage, by 0.04 dB at slow_cold, and fast_cold gave up 0.2 dB. With the design's stage the model in CI reads -18.43 dBm at slow_hot and -18.04 dBm at slow_cold (commit 7146fc9). The rest must come from the Gm pair's own headroom (a wider quad with the limiter buffers to drive it, or a tail at a lower Vdsat), which needs the drawn channel to change. That stays in `signoff/pending` with the figure above.
