@@ -17,20 +17,11 @@ def pair(rise, fall, cycles=12, vdd=1.2, low=0.0, steps=400):
     return time, positive, negative
 
 
-def test_equal_edges_cross_at_mid_supply():
-    time, positive, negative = pair(0.1, 0.1)
-    assert crossing_level(time, positive, negative, PERIOD)["crossing_v"] == pytest.approx(0.6, abs=0.01)
-
-
-def test_slow_fall_raises_the_crossing():
-    # rise over 0.1, fall over 0.3: vdd (1 - t / 0.3) = vdd t / 0.1 at t = 0.075, so 0.9 V
-    time, positive, negative = pair(0.1, 0.3)
-    assert crossing_level(time, positive, negative, PERIOD)["crossing_v"] == pytest.approx(0.9, abs=0.01)
-
-
-def test_fast_fall_lowers_the_crossing():
-    time, positive, negative = pair(0.3, 0.1)
-    assert crossing_level(time, positive, negative, PERIOD)["crossing_v"] == pytest.approx(0.3, abs=0.01)
+# rise over 0.1, fall over 0.3: vdd (1 - t / 0.3) = vdd t / 0.1 at t = 0.075, so 0.9 V
+@pytest.mark.parametrize("rise, fall, crossing", [(0.1, 0.1, 0.6), (0.1, 0.3, 0.9), (0.3, 0.1, 0.3)])
+def test_edge_ratio_sets_the_crossing(rise, fall, crossing):
+    time, positive, negative = pair(rise, fall)
+    assert crossing_level(time, positive, negative, PERIOD)["crossing_v"] == pytest.approx(crossing, abs=0.01)
 
 
 def test_gates_in_either_order():
