@@ -389,3 +389,9 @@ pull-down in the output stage), backed by small decks of the limiters alone on t
      - The coupling of ``lo_driver`` must keep the crossing, for example by coupling ahead of the asymmetric
        output stage, and its row set must include the crossing level on the extracted line.
      - Not built yet (the LO path). To be covered by ``lo_crossing`` on ``lo_driver``
+   * - 38
+     - The documents did not say how the frozen noise run holds the Gm gates; read literally, the
+       estimate exceeds 7 dB.
+     - low
+     - README and datasheet now say: double sideband, both gates held by 10 nF.
+     - ``rx_nf``

@@ -20,7 +20,7 @@ The channel (mixer, notch and baseband stage) is drawn in Magic by `layout/chann
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of main (commit 7146fc9, 2026-12-23), which ran `signoff run signoff/channel.toml` and `signoff run signoff/karif.toml` over the four corners of the specification. Every row passed, every planted fault was caught, and both ended in SIGNOFF PASS. In every deck the channel is its Magic extraction, with the parallel fingers merged back into kit devices and every wiring capacitance kept (`doc/failures/extracted-finger-devices.md`). The switch, LNA, limiters and bias are schematics. test_control is its synthesised netlist of kit cells in the decks that select or change the mode, and the decks that stay in receive mode take its lines from five inverters (`doc/failures/transient-logic-cost.md`). The noise figure is an estimate from `.noise`, as the specification defines it. The datasheet (`doc/datasheet.md`) gives every row at every corner.
+The figures below come from `.ci/run` on a clean clone of main (commit 7146fc9, 2026-12-23), which ran `signoff run signoff/channel.toml` and `signoff run signoff/karif.toml` over the four corners of the specification. Every row passed, every planted fault was caught, and both ended in SIGNOFF PASS. In every deck the channel is its Magic extraction, with the parallel fingers merged back into kit devices and every wiring capacitance kept (`doc/failures/extracted-finger-devices.md`). The switch, LNA, limiters and bias are schematics. test_control is its synthesised netlist of kit cells in the decks that select or change the mode, and the decks that stay in receive mode take its lines from five inverters (`doc/failures/transient-logic-cost.md`). The noise figure is a double-sideband estimate from `.noise`, as the specification defines it. In its frozen-quad run both Gm gates are held by 10 nF, the impedance that C2 and the bypass capacitor give them at RF, because the running quad moves the gate-bias network's 1 MHz noise up to the LO. The datasheet (`doc/datasheet.md`) gives every row at every corner.
 
 | Row | Limit | Worst over corners | Where | Source | Status |
 |---|---|---|---|---|---|
