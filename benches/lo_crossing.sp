@@ -4,7 +4,8 @@ lo_limiter pair at the quad gates of one channel
 
 vdd vdd 0 {vdd}
 
-* LO_IP and LO_IN through 50 ohm
+* LO_IP and LO_IN through 50 ohm, at rx_tran's 0.4 V peak unless the run sets lo_peak
+.param lo_peak=0.4
 vlo_p lo_p_src 0 dc 0 sin(0 {lo_peak} 2.44e9 0 0 90)
 vlo_n lo_n_src 0 dc 0 sin(0 {lo_peak} 2.44e9 0 0 270)
 rlo_p lo_p_src lo_p 50
