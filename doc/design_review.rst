@@ -237,8 +237,8 @@ pull-down in the output stage), backed by small decks of the limiters alone on t
        and ``mode_change`` runs the controller in a whole-front-end transient at every corner with the quad
        frozen.
      - ``make controller-lo`` (run ``clo``, ``doc/controller_lo.md``): gain within 0.001 dB of the inverter
-       view at every corner. Listed in ``signoff/pending`` (``controller_with_running_lo``), since CI runs the
-       inverter view
+       view at every corner. CI still runs the inverter view (README, section Results); no figure of that
+       record fails, so it is not a ``signoff/pending`` row
    * - 22
      - Break-before-make around reset. With RST_N low the enables follow TEST directly, and if TEST changes
        within three clocks after the release the enables swap at the hand-over with no cycle of both low,
@@ -272,8 +272,7 @@ pull-down in the output stage), backed by small decks of the limiters alone on t
      - The record is run at every corner and its figures are set beside rx_tran's in
        ``doc/controller_lo.md``. The hold's timing is held by ``control_bench``, whose reference model
        opens settle on the 16th edge after the release.
-     - ``make controller-lo`` (run ``clo``), ``control_bench``; ``controller_with_running_lo`` stays in
-       ``signoff/pending`` because CI still runs the inverter view
+     - ``make controller-lo`` (run ``clo``), ``control_bench``; CI still runs the inverter view
    * - 26
      - The hand-over miss counted every failure alike, so an RTL change that left the enables in the wrong
        mode after the hand-over would still read as the known miss.

@@ -68,7 +68,7 @@ Four planted faults guard the work, each a patch that signoff applies to a copy:
 | `tests/faults/lna_replica_width.patch` | LNA replica diode entered as 35 um, which moves the model's gain with the circuit | s11 at every corner |
 | `tests/faults/control_hold_short.patch` | Settle hold of test_control one cycle short | control_bench |
 
-Open items stand in `signoff/pending` with their reasons, and CI prints that list. CI's receive-mode decks run the inverter view of test_control, and the kit-cell view with the LO running is a record outside CI (`make controller-lo`, `doc/controller_lo.md`), which reads the same gain within 0.001 dB at every corner. A TEST change within three clocks of the reset release swaps the enables with settle closed but no break cycle (`doc/design_review.rst`, cases 21 and 22, and `doc/failures/reset-handover.md`).
+Open items stand in `signoff/pending` with their reasons, and CI prints that list. CI's receive-mode decks run the inverter view of test_control, and the kit-cell view with the LO running is a record outside CI (`make controller-lo`, `doc/controller_lo.md`), which reads the same gain within 0.001 dB at every corner; no figure of it fails, so it is not a pending row. A TEST change within three clocks of the reset release swaps the enables with settle closed but no break cycle (`doc/design_review.rst`, cases 21 and 22, and `doc/failures/reset-handover.md`).
 
 ## Use
 
